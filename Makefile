@@ -1,0 +1,59 @@
+# yarrow-retain build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder; ten starts in one second can drop a netlist unless undo stays in memory.
+# Its exit code is 10 even on success here, so the netlist itself is checked instead.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $< > $@.log 2>&1 || true
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# --- logic: yarrow_ctrl bench (Icarus) and its d_cosim library (Verilator) ---
+LOGIC_BUILD := $(BUILD)/logic
+COSIM_BUILD := $(BUILD)/cosim
+CTRL_SOURCES := rtl/yarrow_ctrl.sv
+COSIM_SOURCES := rtl/yarrow_cosim.v $(CTRL_SOURCES) benches/macro_seq.sv
+IVERILOG := iverilog -g2012 -Wno-timescale
+
+.PHONY: logic-sim cosim
+
+# the unit bench, then the sequencer against the behavioural core in every mode
+logic-sim:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -o $(LOGIC_BUILD)/tb_yarrow_ctrl.vvp $(CTRL_SOURCES) rtl/tb/core_model.sv rtl/tb/tb_yarrow_ctrl.sv
+	vvp -n $(LOGIC_BUILD)/tb_yarrow_ctrl.vvp | tee $(LOGIC_BUILD)/tb_yarrow_ctrl.log
+	@grep -q '^[0-9]* passed, 0 failed' $(LOGIC_BUILD)/tb_yarrow_ctrl.log
+	$(IVERILOG) -o $(LOGIC_BUILD)/tb_macro_seq.vvp $(COSIM_SOURCES) rtl/tb/core_model.sv rtl/tb/tb_macro_seq.sv
+	@for mode in 0 1 2 3; do \
+	  vvp -n $(LOGIC_BUILD)/tb_macro_seq.vvp +mode=$$mode > $(LOGIC_BUILD)/tb_macro_seq_$$mode.log || exit 1; \
+	  echo "sequencer mode $$mode:" $$(grep -v -e finish -e '^VCD' $(LOGIC_BUILD)/tb_macro_seq_$$mode.log); \
+	done
+	@grep -q '^bits_ok = 512$$' $(LOGIC_BUILD)/tb_macro_seq_0.log
+	@grep -q '^wrong_bits = 0$$' $(LOGIC_BUILD)/tb_macro_seq_1.log
+	@! grep -q '^timeout' $(LOGIC_BUILD)/tb_macro_seq_*.log
+
+# vlnggen names the library after the .v top and writes into the current folder
+$(COSIM_BUILD)/yarrow_cosim.so: $(COSIM_SOURCES)
+	@rm -rf $(COSIM_BUILD) && mkdir -p $(COSIM_BUILD)
+	cd $(COSIM_BUILD) && ngspice vlnggen -- -Wall --top-module yarrow_cosim \
+	  $(addprefix $(abspath .)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM_BUILD)/vlnggen.log; exit 1; }
+
+cosim: $(COSIM_BUILD)/yarrow_cosim.so

@@ -1,0 +1,168 @@
+* yarrow core
+
+.include column.sp
+.include replica_column.sp
+.include row_decoder.sp
+
+.subckt yarrow_core acc a0 a1 a2 a3 rd wr rep
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ drep c0 c1 c2 c3 c4 lad_en
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ qr vdd vss
+
+* row decoder and timer
+xdecoder a0 a1 a2 a3 rep wlen_r wlen_w
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl_rep rwlb_rep wwl_rep wl_dummy vdd vss row_decoder
+xtimer acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vdd vss rw_timer
+
+* array
+xcolumn0 d0 wen pchb sae vref q0
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn1 d1 wen pchb sae vref q1
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn2 d2 wen pchb sae vref q2
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn3 d3 wen pchb sae vref q3
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn4 d4 wen pchb sae vref q4
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn5 d5 wen pchb sae vref q5
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn6 d6 wen pchb sae vref q6
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn7 d7 wen pchb sae vref q7
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn8 d8 wen pchb sae vref q8
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn9 d9 wen pchb sae vref q9
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn10 d10 wen pchb sae vref q10
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn11 d11 wen pchb sae vref q11
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn12 d12 wen pchb sae vref q12
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn13 d13 wen pchb sae vref q13
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn14 d14 wen pchb sae vref q14
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+xcolumn15 d15 wen pchb sae vref q15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ vdd vss column
+
+* replica
+xreplica drep wen pchb sae vref qr wwl_rep rwl_rep rwlb_rep vdd vss replica_column
+
+* reference
+xstring lad_en vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ref_string
+xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 c0 c1 c2 c3 c4 vref vdd vss ref_tree
+
+* wire estimates: a row crosses 17 columns of 4.5 um, metal 1 at 0.2 fF/um
+cwire_wwl0 wwl0 vss 16f
+cwire_wwl1 wwl1 vss 16f
+cwire_wwl2 wwl2 vss 16f
+cwire_wwl3 wwl3 vss 16f
+cwire_wwl4 wwl4 vss 16f
+cwire_wwl5 wwl5 vss 16f
+cwire_wwl6 wwl6 vss 16f
+cwire_wwl7 wwl7 vss 16f
+cwire_wwl8 wwl8 vss 16f
+cwire_wwl9 wwl9 vss 16f
+cwire_wwl10 wwl10 vss 16f
+cwire_wwl11 wwl11 vss 16f
+cwire_wwl12 wwl12 vss 16f
+cwire_wwl13 wwl13 vss 16f
+cwire_wwl14 wwl14 vss 16f
+cwire_wwl15 wwl15 vss 16f
+cwire_rwl0 rwl0 vss 16f
+cwire_rwl1 rwl1 vss 16f
+cwire_rwl2 rwl2 vss 16f
+cwire_rwl3 rwl3 vss 16f
+cwire_rwl4 rwl4 vss 16f
+cwire_rwl5 rwl5 vss 16f
+cwire_rwl6 rwl6 vss 16f
+cwire_rwl7 rwl7 vss 16f
+cwire_rwl8 rwl8 vss 16f
+cwire_rwl9 rwl9 vss 16f
+cwire_rwl10 rwl10 vss 16f
+cwire_rwl11 rwl11 vss 16f
+cwire_rwl12 rwl12 vss 16f
+cwire_rwl13 rwl13 vss 16f
+cwire_rwl14 rwl14 vss 16f
+cwire_rwl15 rwl15 vss 16f
+cwire_rwlb0 rwlb0 vss 16f
+cwire_rwlb1 rwlb1 vss 16f
+cwire_rwlb2 rwlb2 vss 16f
+cwire_rwlb3 rwlb3 vss 16f
+cwire_rwlb4 rwlb4 vss 16f
+cwire_rwlb5 rwlb5 vss 16f
+cwire_rwlb6 rwlb6 vss 16f
+cwire_rwlb7 rwlb7 vss 16f
+cwire_rwlb8 rwlb8 vss 16f
+cwire_rwlb9 rwlb9 vss 16f
+cwire_rwlb10 rwlb10 vss 16f
+cwire_rwlb11 rwlb11 vss 16f
+cwire_rwlb12 rwlb12 vss 16f
+cwire_rwlb13 rwlb13 vss 16f
+cwire_rwlb14 rwlb14 vss 16f
+cwire_rwlb15 rwlb15 vss 16f
+cwire_wwl_rep wwl_rep vss 16f
+cwire_rwl_rep rwl_rep vss 4f
+cwire_rwlb_rep rwlb_rep vss 4f
+
+* wire estimates: control lines along 17 columns, vref along 17 latches and the tree
+cwire_pchb pchb vss 16f
+cwire_sae sae vss 16f
+cwire_wen wen vss 16f
+cwire_vref vref vss 30f
+.ends yarrow_core

@@ -1,0 +1,1 @@
+"""Measurements and the read-path model of the yarrow-retain macro."""
