@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -57,3 +57,17 @@ $(COSIM_BUILD)/yarrow_cosim.so: $(COSIM_SOURCES)
 	@test -f $@ || { cat $(COSIM_BUILD)/vlnggen.log; exit 1; }
 
 cosim: $(COSIM_BUILD)/yarrow_cosim.so
+
+# --- sign-off ---
+.PHONY: sim check test
+
+# the macro bench at the typical corner
+sim: all
+	signoff sim signoff/yarrow.toml macro --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+check: all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	$(MAKE) test

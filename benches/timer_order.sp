@@ -1,0 +1,201 @@
+* timer order: decoder, timer, one row of 16 cells; a read then a write
+.include ../build/xschem/bitcell10t.spice
+.include ../build/xschem/dec_nand2.spice
+.include ../build/xschem/dec_inv.spice
+.include ../build/xschem/wl_driver.spice
+.include ../build/xschem/rw_timer.spice
+.include ../build/xschem/rbl_precharge.spice
+.include ../build/xschem/write_driver.spice
+.include ../spice/row_decoder.sp
+
+* supply
+vdd vdd 0 {vdd}
+
+* inputs through 1 k, 0.5 ns edges; a clock edge at 10 ns (read row 5) and at 110 ns (write row 5)
+* acc high 10-60 ns and 110-160 ns; the address moves from row 0 to row 5 at the first edge
+.param tr=0.5n
+vacc acc_src 0 pwl(0 0 10n 0 '10n+tr' {vdd} 60n {vdd} '60n+tr' 0 110n 0 '110n+tr' {vdd} 160n {vdd} '160n+tr' 0)
+racc acc_src acc 1k
+va0 a0_src 0 pwl(0 0 10n 0 '10n+tr' {vdd})
+ra0 a0_src a0 1k
+ra1 a1 0 1k
+va2 a2_src 0 pwl(0 0 10n 0 '10n+tr' {vdd})
+ra2 a2_src a2 1k
+ra3 a3 0 1k
+rrep rep 0 1k
+vrd rd_src 0 pwl(0 0 10n 0 '10n+tr' {vdd} 110n {vdd} '110n+tr' 0)
+rrd rd_src rd 1k
+vwr wr_src 0 pwl(0 0 110n 0 '110n+tr' {vdd})
+rwr wr_src wr 1k
+* write data 0 into a row holding ones
+rd_data d 0 1k
+
+* decoder and timer
+xdec a0 a1 a2 a3 rep wlen_r wlen_w
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl_rep rwlb_rep wwl_rep wl_dummy vdd 0 row_decoder
+xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vdd 0 rw_timer
+
+* row 5: 16 cells holding ones
+xc0 wbl0 wblb0 wwl5 rbl0 rwl5 rwlb5 vdd 0 bitcell10t
+xc1 wbl1 wblb1 wwl5 rbl1 rwl5 rwlb5 vdd 0 bitcell10t
+xc2 wbl2 wblb2 wwl5 rbl2 rwl5 rwlb5 vdd 0 bitcell10t
+xc3 wbl3 wblb3 wwl5 rbl3 rwl5 rwlb5 vdd 0 bitcell10t
+xc4 wbl4 wblb4 wwl5 rbl4 rwl5 rwlb5 vdd 0 bitcell10t
+xc5 wbl5 wblb5 wwl5 rbl5 rwl5 rwlb5 vdd 0 bitcell10t
+xc6 wbl6 wblb6 wwl5 rbl6 rwl5 rwlb5 vdd 0 bitcell10t
+xc7 wbl7 wblb7 wwl5 rbl7 rwl5 rwlb5 vdd 0 bitcell10t
+xc8 wbl8 wblb8 wwl5 rbl8 rwl5 rwlb5 vdd 0 bitcell10t
+xc9 wbl9 wblb9 wwl5 rbl9 rwl5 rwlb5 vdd 0 bitcell10t
+xc10 wbl10 wblb10 wwl5 rbl10 rwl5 rwlb5 vdd 0 bitcell10t
+xc11 wbl11 wblb11 wwl5 rbl11 rwl5 rwlb5 vdd 0 bitcell10t
+xc12 wbl12 wblb12 wwl5 rbl12 rwl5 rwlb5 vdd 0 bitcell10t
+xc13 wbl13 wblb13 wwl5 rbl13 rwl5 rwlb5 vdd 0 bitcell10t
+xc14 wbl14 wblb14 wwl5 rbl14 rwl5 rwlb5 vdd 0 bitcell10t
+xc15 wbl15 wblb15 wwl5 rbl15 rwl5 rwlb5 vdd 0 bitcell10t
+.ic v(xc0.q)={vdd} v(xc1.q)={vdd} v(xc2.q)={vdd} v(xc3.q)={vdd} v(xc4.q)={vdd} v(xc5.q)={vdd} v(xc6.q)={vdd} v(xc7.q)={vdd}
+.ic v(xc8.q)={vdd} v(xc9.q)={vdd} v(xc10.q)={vdd} v(xc11.q)={vdd} v(xc12.q)={vdd} v(xc13.q)={vdd} v(xc14.q)={vdd} v(xc15.q)={vdd}
+.ic v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0 v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.qb)=0 v(xc15.qb)=0
+
+* columns: precharge, write driver, RBL 35 fF and WBL/WBLB 25 fF each (MIM, 2 fF/um2):
+* RBL 4.03 x 4.03 um, WBL 3.4 x 3.4 um, drawn sizes
+xpc0 pchb rbl0 vdd rbl_precharge
+xwd0 d wen wbl0 wblb0 vdd 0 write_driver
+xcrbl0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl0 wbl0 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb0 wblb0 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc1 pchb rbl1 vdd rbl_precharge
+xwd1 d wen wbl1 wblb1 vdd 0 write_driver
+xcrbl1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl1 wbl1 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb1 wblb1 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc2 pchb rbl2 vdd rbl_precharge
+xwd2 d wen wbl2 wblb2 vdd 0 write_driver
+xcrbl2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl2 wbl2 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb2 wblb2 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc3 pchb rbl3 vdd rbl_precharge
+xwd3 d wen wbl3 wblb3 vdd 0 write_driver
+xcrbl3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl3 wbl3 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb3 wblb3 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc4 pchb rbl4 vdd rbl_precharge
+xwd4 d wen wbl4 wblb4 vdd 0 write_driver
+xcrbl4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl4 wbl4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb4 wblb4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc5 pchb rbl5 vdd rbl_precharge
+xwd5 d wen wbl5 wblb5 vdd 0 write_driver
+xcrbl5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl5 wbl5 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb5 wblb5 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc6 pchb rbl6 vdd rbl_precharge
+xwd6 d wen wbl6 wblb6 vdd 0 write_driver
+xcrbl6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl6 wbl6 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb6 wblb6 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc7 pchb rbl7 vdd rbl_precharge
+xwd7 d wen wbl7 wblb7 vdd 0 write_driver
+xcrbl7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl7 wbl7 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb7 wblb7 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc8 pchb rbl8 vdd rbl_precharge
+xwd8 d wen wbl8 wblb8 vdd 0 write_driver
+xcrbl8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl8 wbl8 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb8 wblb8 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc9 pchb rbl9 vdd rbl_precharge
+xwd9 d wen wbl9 wblb9 vdd 0 write_driver
+xcrbl9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl9 wbl9 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb9 wblb9 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc10 pchb rbl10 vdd rbl_precharge
+xwd10 d wen wbl10 wblb10 vdd 0 write_driver
+xcrbl10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl10 wbl10 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb10 wblb10 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc11 pchb rbl11 vdd rbl_precharge
+xwd11 d wen wbl11 wblb11 vdd 0 write_driver
+xcrbl11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl11 wbl11 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb11 wblb11 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc12 pchb rbl12 vdd rbl_precharge
+xwd12 d wen wbl12 wblb12 vdd 0 write_driver
+xcrbl12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl12 wbl12 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb12 wblb12 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc13 pchb rbl13 vdd rbl_precharge
+xwd13 d wen wbl13 wblb13 vdd 0 write_driver
+xcrbl13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl13 wbl13 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb13 wblb13 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc14 pchb rbl14 vdd rbl_precharge
+xwd14 d wen wbl14 wblb14 vdd 0 write_driver
+xcrbl14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl14 wbl14 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb14 wblb14 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xpc15 pchb rbl15 vdd rbl_precharge
+xwd15 d wen wbl15 wblb15 vdd 0 write_driver
+xcrbl15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+xcwbl15 wbl15 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcwblb15 wblb15 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+* the replica column: its precharge and RBL
+xpcrep pchb rbl_rep vdd rbl_precharge
+xcrblrep rbl_rep 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+* sae: 17 latch inputs and their wire, estimated 50 fF; wen and pchb wires 25 fF each
+xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcwen wen 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+xcpchb pchb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+
+.csparam vhalf={vdd/2}
+.csparam supply={vdd}
+.save acc wlen_r wlen_w wl_dummy sae pchb wen rwl5 rwlb5 wwl5 rbl0 rbl15 wbl0 xc0.q xc15.q
+.control
+set num_threads=1
+tran 20p 200n
+* read access
+meas tran t_acc_r when v(acc)=$&vhalf rise=1
+meas tran t_wlen_r when v(wlen_r)=$&vhalf rise=1
+meas tran t_rwl_rise when v(rwl5)=$&vhalf rise=1
+meas tran t_dum_rise when v(wl_dummy)=$&vhalf rise=1
+meas tran t_sae_rise when v(sae)=$&vhalf rise=1
+meas tran rbl_at_sae find v(rbl0) when v(sae)=$&vhalf rise=1
+meas tran rbl15_at_sae find v(rbl15) when v(sae)=$&vhalf rise=1
+meas tran t_rwl_fall when v(rwl5)=$&vhalf fall=1
+meas tran t_pchb_fall_r when v(pchb)=$&vhalf fall=1
+meas tran t_dum_fall when v(wl_dummy)=$&vhalf fall=1
+meas tran t_sae_fall when v(sae)=$&vhalf fall=1
+
+* write access
+meas tran t_acc_w when v(acc)=$&vhalf rise=2
+meas tran t_wlen_w when v(wlen_w)=$&vhalf rise=1
+meas tran t_wwl_rise when v(wwl5)=$&vhalf rise=1
+meas tran t_wwl_fall when v(wwl5)=$&vhalf fall=1
+meas tran t_pchb_fall_w when v(pchb)=$&vhalf fall=2
+meas tran t_wen_fall when v(wen)=$&vhalf fall=1
+meas tran t_q0_flip when v(xc0.q)=$&vhalf fall=1
+meas tran q0_end find v(xc0.q) at=195n
+meas tran q15_end find v(xc15.q) at=195n
+let t_dec_ns = (t_wlen_r - t_acc_r) * 1e9
+let t_dec_w_ns = (t_wlen_w - t_acc_w) * 1e9
+let acc_to_rwl_ns = (t_rwl_rise - t_acc_r) * 1e9
+let acc_to_wwl_ns = (t_wwl_rise - t_acc_w) * 1e9
+let t_s_ns = (t_sae_rise - t_dum_rise) * 1e9
+let rwl_to_sae_ns = (t_sae_rise - t_rwl_rise) * 1e9
+let swing_mv = ($&supply - rbl_at_sae) * 1e3
+let swing15_mv = ($&supply - rbl15_at_sae) * 1e3
+let rbl_margin_mv = (rbl_at_sae - $&supply * 34 / 64) * 1e3
+let rwl_fall_to_pchb_fall_ns = (t_pchb_fall_r - t_rwl_fall) * 1e9
+let rwl_fall_to_dummy_fall_ns = (t_dum_fall - t_rwl_fall) * 1e9
+let rwl_fall_to_sae_fall_ns = (t_sae_fall - t_rwl_fall) * 1e9
+let wwl_fall_to_pchb_fall_ns = (t_pchb_fall_w - t_wwl_fall) * 1e9
+let wwl_fall_to_wen_fall_ns = (t_wen_fall - t_wwl_fall) * 1e9
+let wwl_rise_to_flip_ns = (t_q0_flip - t_wwl_rise) * 1e9
+let written = (q0_end lt $&vhalf) + (q15_end lt $&vhalf)
+print t_dec_ns t_dec_w_ns acc_to_rwl_ns acc_to_wwl_ns t_s_ns rwl_to_sae_ns swing_mv swing15_mv rbl_margin_mv
+print rwl_fall_to_dummy_fall_ns rwl_fall_to_pchb_fall_ns rwl_fall_to_sae_fall_ns wwl_fall_to_pchb_fall_ns wwl_fall_to_wen_fall_ns
+print wwl_rise_to_flip_ns written
+.endc
+.end
