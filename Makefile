@@ -71,3 +71,8 @@ test:
 check: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
+
+# one mismatch sample of the margin bench at tt, outside sign-off (about 20 minutes)
+.PHONY: margin-sample
+margin-sample: all
+	scripts/margin_sample.sh tt 1

@@ -28,13 +28,13 @@ xcore acc a0 a1 a2 a3 rd wr rep
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 
-* keep trtol at 7: with XSPICE parts in, ngspice would cut it to 1 and double the time points
-.options klu xtrtol=7 bypass=1
+* ngspice cuts trtol to 1 for the XSPICE parts; xtrtol=7 would halve the run but flipped idle cells
+.options klu
 .save v(vdd) v(clk) v(acc) v(ready) v(rd) v(wr) i(vcore)
 
 .control
 set num_threads=1
-tran 5n 7.8u
+tran 5n 8.1u
 
 * window: the logic alternates a write and a read at every clock from cycle 45 to cycle 77
 meas tran idd_window avg i(vcore) from=4.55u to=7.75u

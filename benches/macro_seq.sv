@@ -42,7 +42,6 @@ module macro_seq (
     WRITE_PAIR,
     READ_PAIR,
     WRITE_DISTINCT,
-    READ_DISTINCT,
     DRAIN,
     WRITE_INTERRUPTED,
     READ_KEPT,
@@ -241,14 +240,14 @@ module macro_seq (
           case (phase)
             WRITE_CHECKER:  phase <= READ_CHECKER;
             WRITE_INVERSE:  phase <= READ_INVERSE;
-            WRITE_DISTINCT: phase <= READ_DISTINCT;
+            WRITE_DISTINCT: phase <= DRAIN;
             ACTIVE_FILL:    phase <= ACTIVE_WINDOW;
             default:        phase <= SLEEP_START;
           endcase
         end
       end
 
-      READ_CHECKER, READ_INVERSE, READ_DISTINCT, READ_KEPT: begin
+      READ_CHECKER, READ_INVERSE, READ_KEPT: begin
         re           <= 1'b1;
         issue_read   <= 1'b1;
         addr         <= step[3:0];
@@ -259,7 +258,6 @@ module macro_seq (
           case (phase)
             READ_CHECKER:  phase <= WRITE_INVERSE;
             READ_INVERSE:  phase <= WRITE_PAIR;
-            READ_DISTINCT: phase <= DRAIN;
             default:       phase <= FINISH;
           endcase
         end

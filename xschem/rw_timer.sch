@@ -435,9 +435,10 @@ C {lab_pin.sym} 380 740 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 420 710 0 1 {name=l202 lab=s1}
 C {lab_pin.sym} 420 740 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 420 770 0 1 {name=l204 lab=vss}
-T {THE t_s KNOB: MOS load on sdel, W 1.75 x L 1. Wider W = longer t_s = more RBL swing.
-Now t_s 1.74 ns at tt, 3.38 ns at ss_cold; swing 599, 576, 462 mV at tt, ss_cold, fs_cold.} 600 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MCS W=1.75 L=1 nf=1 mult=1
+T {t_s setting: MOS load on sdel, W 3 x L 1. Wider W = longer t_s = more RBL swing.
+W 1.75 gave 599, 576, 462 mV at tt, ss_cold, fs_cold on a 35 fF bitline alone. With the sampling
+latch in the whole core, W 3 puts the replica bitline at 0.96 V at sae at tt (calibration run).} 600 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MCS W=3 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -8,7 +8,7 @@ module tb_macro_seq;
 
   logic        clk = 1'b0;
   logic        clk_q = 1'b0;
-  logic [1:0]  mode = 2'd0;
+  logic [2:0]  mode = 3'd0;
   logic [15:0] q;
   logic        qr;
   logic [31:0] digital_out;
@@ -16,7 +16,7 @@ module tb_macro_seq;
   int          timeout_clocks = 600;
 
   yarrow_cosim top (
-    .digital_in ({clk, clk_q, mode, q, qr}),
+    .digital_in ({mode[2], clk, clk_q, mode[1:0], q, qr}),
     .digital_out(digital_out)
   );
 
@@ -44,7 +44,7 @@ module tb_macro_seq;
   end
 
   initial begin
-    if ($value$plusargs("mode=%d", mode_value)) mode = 2'(mode_value);
+    if ($value$plusargs("mode=%d", mode_value)) mode = 3'(mode_value);
     if ($test$plusargs("loopback")) core.loopback = 1'b1;
     if (!$value$plusargs("threshold=%d", core.threshold_high)) core.threshold_high = 20;
     core.threshold_low = 40;

@@ -1,13 +1,17 @@
-# Macro bench too slow for CI
+# Macro bench time, and cells flipped by a loose time step
 
-Seen: the first macro bench at tt ran about 130 s of ngspice time for each microsecond of the sequence (probe
-of the first 1 us), so the 18.6 us sequence would take about 40 minutes, and each run held 3.4 GB.
+Seen: the first macro bench at tt took about 130 s of ngspice time for each microsecond of the sequence (a
+probe of the first microsecond), so the whole sequence would take about 40 minutes, and each run held 3.4 GB.
+With XSPICE parts in the circuit (the d_cosim logic and its bridges) ngspice cuts trtol from 7 to 1. The
+option xtrtol=7 put it back and halved the time (748 accepted and 78 rejected steps for the same
+microsecond, against 1239 and 301).
 
-Cause: with XSPICE parts in the circuit (the d_cosim logic and its bridges) ngspice cuts trtol from 7 to 1,
-which doubled the accepted time points and raised the rejected ones from 79 to 301 in the probe. Memory is
-about 0.8 MB for each kit MOS instance (2.2 GB for 2,720 cell transistors alone), so it is set by the
-transistor count, not by the saved vectors.
+Failure: with xtrtol=7 the macro bench read wrong words at tt. Cells of rows that were not written flipped
+when another row's write drivers pulled a bitline low: cell (row 1, column 1) went from 0 to 1.97 V within
+0.35 ns while its write wordline stayed at 0 V. The same deck with ngspice's default (trtol 1 for the XSPICE
+parts) kept every unselected cell, and so did the core driven by plain sources. The flips came from the loose
+truncation-error control, not from the circuit.
 
-Fix: `.options xtrtol=7` keeps the analog truncation tolerance for the XSPICE parts too, and bypass=1 skips
-unchanged devices: 748 accepted and 78 rejected points and 52 s for the same microsecond. CI runs signoff
-with fewer parallel jobs than cores so that the macro runs fit in memory.
+Fix: the benches keep ngspice's default trtol. To fit CI, the macro sequence reads the distinct words only
+once, after the second reset (165 clocks instead of 181), and signoff runs fewer jobs than cores, because a
+run's memory (about 0.8 MB for each kit MOS instance) limits how many fit at once.
