@@ -34,10 +34,10 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 .control
 set num_threads=1
-tran 5n 8.1u
+tran 5n 7.1u
 
-* window: the logic alternates a write and a read at every clock from cycle 45 to cycle 77
-meas tran idd_window avg i(vcore) from=4.55u to=7.75u
+* window: the logic alternates a write and a read at every clock from edge 51 to edge 67
+meas tran idd_window avg i(vcore) from=5.15u to=6.75u
 let idd_ua = -1e6 * idd_window
 print idd_ua
 rusage time

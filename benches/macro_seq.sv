@@ -24,7 +24,8 @@ module macro_seq (
   localparam logic [2:0] MODE_MARGIN    = 3'd4;
   localparam int         RESET_CLOCKS   = 3;
   localparam int         READY_TIMEOUT  = 100;
-  localparam int         WINDOW_CLOCKS  = 32;
+  localparam int         WINDOW_CLOCKS  = 16;
+  localparam int         WINDOW_START   = 50;   // first access of the active window, index of its rising edge
   localparam logic [3:0] ADDR_ONES      = 4'd3;
   localparam logic [3:0] ADDR_ZEROS     = 4'd12;
   localparam logic [3:0] ADDR_INTERRUPT = 4'd9;
@@ -46,6 +47,7 @@ module macro_seq (
     WRITE_INTERRUPTED,
     READ_KEPT,
     ACTIVE_FILL,
+    ACTIVE_WAIT,
     ACTIVE_WINDOW,
     STANDBY_FILL,
     SLEEP_START,
@@ -241,7 +243,7 @@ module macro_seq (
             WRITE_CHECKER:  phase <= READ_CHECKER;
             WRITE_INVERSE:  phase <= READ_INVERSE;
             WRITE_DISTINCT: phase <= DRAIN;
-            ACTIVE_FILL:    phase <= ACTIVE_WINDOW;
+            ACTIVE_FILL:    phase <= ACTIVE_WAIT;
             default:        phase <= SLEEP_START;
           endcase
         end
@@ -310,6 +312,11 @@ module macro_seq (
           step       <= 5'd1;
           phase      <= RESET_HOLD;
         end
+      end
+
+      // the window starts at a fixed edge, so the deck can time its current measurement from the clock
+      ACTIVE_WAIT: begin
+        if (cycle >= 32'(WINDOW_START - 1)) phase <= ACTIVE_WINDOW;
       end
 
       ACTIVE_WINDOW: begin

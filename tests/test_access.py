@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from yarrow import access
-from yarrow.snm import MeasurementError
+from yarrow.wrdata import MeasurementError
 
 SUPPLY = 1.4
 STEP = 0.05e-9

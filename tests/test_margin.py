@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from yarrow import margin
-from yarrow.snm import MeasurementError
+from yarrow.wrdata import MeasurementError
 
 SUPPLY = 1.8
 STEP = 0.1e-9

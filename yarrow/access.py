@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from yarrow.snm import MeasurementError
+from yarrow.wrdata import MeasurementError, load
 
 ROWS = 16
 COLUMNS = 16
@@ -13,18 +13,7 @@ COLUMNS = 16
 
 def read_waveforms(path):
     """The wrdata file of the macro bench: vdd, rwl0..rwl15, q0..q15, each after its own time column."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != 2 * (1 + ROWS + COLUMNS) or table.shape[0] < 10:
-        raise MeasurementError(f"{path}: expected {2 * (1 + ROWS + COLUMNS)} columns, got shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: non-finite values")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    values = table[:, 1::2]
+    time, values = load(path, 1 + ROWS + COLUMNS)
     return time, values[:, 0], values[:, 1:1 + ROWS], values[:, 1 + ROWS:]
 
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from yarrow.access import crossings
-from yarrow.snm import MeasurementError
+from yarrow.wrdata import MeasurementError, load
 
 # the columns of margin.dat, each after its own time column
 SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl3", "rwl5", "rwl10", "rwl12")
@@ -24,20 +24,8 @@ SAMPLE_GAP = 0.5e-9
 
 def read_waveforms(path):
     """The wrdata file of the margin bench: time and a dictionary of the SIGNALS."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != 2 * len(SIGNALS) or table.shape[0] < 10:
-        raise MeasurementError(f"{path}: expected {2 * len(SIGNALS)} columns, got shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: non-finite values")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    if np.any(table[:, 0::2] != time[:, None]):
-        raise MeasurementError(f"{path}: the time columns differ")
-    return time, {name: table[:, 2 * n + 1] for n, name in enumerate(SIGNALS)}
+    time, values = load(path, len(SIGNALS))
+    return time, {name: values[:, n] for n, name in enumerate(SIGNALS)}
 
 
 def sense_instants(time, waves):

@@ -6,25 +6,15 @@ import sys
 
 import numpy as np
 
-
-class MeasurementError(Exception):
-    pass
+from yarrow.wrdata import MeasurementError, load
 
 
 def read_butterfly(path):
     """Read the wrdata file of the snm bench: sweep, qb(q), sweep, q(qb)."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    if table.shape[0] < 20 or table.shape[1] != 4:
-        raise MeasurementError(f"{path}: expected 4 columns and at least 20 points, got {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: non-finite values")
-    sweep = table[:, 0]
-    if not np.allclose(sweep, table[:, 2]) or np.any(np.diff(sweep) <= 0):
-        raise MeasurementError(f"{path}: the two sweeps differ or do not rise")
-    return sweep, table[:, 1], table[:, 3]
+    sweep, curves = load(path, 2, least_rows=20)
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasurementError(f"{path}: the sweep does not rise")
+    return sweep, curves[:, 0], curves[:, 1]
 
 
 def hold_snm(sweep, qb_of_q, q_of_qb):

@@ -13,7 +13,7 @@ Seen:
 - Alone (decoder, timer, column 0, PWL inputs through 1 k, same leaves, tt), a write of 1 to row 3 lands and
   the read after it discharges RBL from 1.8 to 0.98 V at sae, and q0 reads 1.
 
-Cause: not found yet. The isolated run rules out the leaves' read and write paths; left are the logic's
-timing into the core (address and data reach the decoder together with acc; the macro bench at tt shows
-read mismatches too) and the latch's decisions with its vs sample carried from cycle to cycle. The sign of
-the offset (+10 mV imbalance read as +10 mV) is therefore not checked yet.
+Cause: these runs used xtrtol = 7, which the macro bench showed to flip idle cells and upset reads (see
+macro_bench_time.md). With ngspice's default, `make margin-sample` (tt, tt_mm seed 1, the sampling latch)
+gave margin_mv 361.1, latch_offset_mv -1.36, V_lo 984 mV, V_hi 1815 mV and vref 1347 mV, and the latch's
+decision turned once in the ramp. The sign check with a deliberate imbalance is still to be run.
