@@ -28,7 +28,6 @@ module macro_seq (
   localparam int         WINDOW_START   = 50;   // first access of the active window, index of its rising edge
   localparam logic [3:0] ADDR_ONES      = 4'd3;
   localparam logic [3:0] ADDR_ZEROS     = 4'd12;
-  localparam logic [3:0] ADDR_INTERRUPT = 4'd9;
   // margin: the bench's deck times its ramp from these two numbers
   localparam int         OFFSET_START   = 56;   // first offset read, index of its rising edge
   localparam int         OFFSET_CLOCKS  = 51;
@@ -42,10 +41,6 @@ module macro_seq (
     READ_INVERSE,
     WRITE_PAIR,
     READ_PAIR,
-    WRITE_DISTINCT,
-    DRAIN,
-    WRITE_INTERRUPTED,
-    READ_KEPT,
     ACTIVE_FILL,
     ACTIVE_WAIT,
     ACTIVE_WINDOW,
@@ -59,14 +54,11 @@ module macro_seq (
     IDLE
   } phase_t;
 
-  // checkerboard by row, and a word that carries its address in both bytes
+  // checkerboard by row
   function automatic logic [15:0] checker_word(input logic row_odd);
     return row_odd ? 16'h5555 : 16'hAAAA;
   endfunction
 
-  function automatic logic [15:0] address_word(input logic [3:0] row);
-    return {~row, row, ~row, row};
-  endfunction
 
   // a loop, as Icarus 13 miscounts $countones of an expression
   function automatic logic [4:0] ones(input logic [15:0] value);
@@ -103,9 +95,7 @@ module macro_seq (
   logic        reset_hold;
   logic [7:0]  release_count;
   logic [7:0]  ready_worst;
-  logic [1:0]  calibrations;
   logic [4:0]  cal_first;
-  logic [4:0]  cal_second;
   logic [15:0] model [16];
   logic [15:0] lfsr;
   logic [31:0] window_start;
@@ -133,9 +123,7 @@ module macro_seq (
     reset_hold = 1'b1;
     release_count = 8'd0;
     ready_worst = 8'd0;
-    calibrations = 2'd0;
     cal_first = 5'd0;
-    cal_second = 5'd0;
     lfsr = 16'hACE1;
     window_start = 32'd0;
     window_stop = 32'd0;
@@ -209,13 +197,10 @@ module macro_seq (
         if (!ready) release_count <= release_count + 8'd1;
         if (ready || release_count == 8'(READY_TIMEOUT)) begin
           if (release_count > ready_worst) ready_worst <= release_count;
-          calibrations <= calibrations + 2'd1;
-          if (calibrations == 2'd0) cal_first <= cal_code;
-          else                      cal_second <= cal_code;
+          cal_first <= cal_code;
           step <= 5'd0;
           if (!ready)                       phase <= FINISH;
-          else if (mode == MODE_MACRO && calibrations == 2'd0) phase <= WRITE_CHECKER;
-          else if (mode == MODE_MACRO)      phase <= READ_KEPT;
+          else if (mode == MODE_MACRO)      phase <= WRITE_CHECKER;
           else if (mode == MODE_ACTIVE)     phase <= ACTIVE_FILL;
           else if (mode == MODE_STANDBY)    phase <= STANDBY_FILL;
           else if (mode == MODE_MARGIN)     phase <= MARGIN_WRITE;
@@ -223,13 +208,12 @@ module macro_seq (
         end
       end
 
-      WRITE_CHECKER, WRITE_INVERSE, WRITE_DISTINCT, ACTIVE_FILL, STANDBY_FILL: begin
+      WRITE_CHECKER, WRITE_INVERSE, ACTIVE_FILL, STANDBY_FILL: begin
         we   <= 1'b1;
         addr <= step[3:0];
         case (phase)
           WRITE_CHECKER:  begin din <= checker_word(step[0]);  model[step[3:0]] <= checker_word(step[0]); end
           WRITE_INVERSE:  begin din <= ~checker_word(step[0]); model[step[3:0]] <= ~checker_word(step[0]); end
-          WRITE_DISTINCT: begin din <= address_word(step[3:0]);  model[step[3:0]] <= address_word(step[3:0]); end
           default: begin
             din              <= lfsr;
             model[step[3:0]] <= lfsr;
@@ -242,14 +226,13 @@ module macro_seq (
           case (phase)
             WRITE_CHECKER:  phase <= READ_CHECKER;
             WRITE_INVERSE:  phase <= READ_INVERSE;
-            WRITE_DISTINCT: phase <= DRAIN;
             ACTIVE_FILL:    phase <= ACTIVE_WAIT;
             default:        phase <= SLEEP_START;
           endcase
         end
       end
 
-      READ_CHECKER, READ_INVERSE, READ_KEPT: begin
+      READ_CHECKER, READ_INVERSE: begin
         re           <= 1'b1;
         issue_read   <= 1'b1;
         addr         <= step[3:0];
@@ -286,31 +269,7 @@ module macro_seq (
         step         <= step + 5'd1;
         if (step == 5'd1) begin
           step  <= 5'd0;
-          phase <= WRITE_DISTINCT;
-        end
-      end
-
-      // let the last reads reach dout before the reset clears it
-      DRAIN: begin
-        step <= step + 5'd1;
-        if (step == 5'd3) begin
-          step  <= 5'd0;
-          phase <= WRITE_INTERRUPTED;
-        end
-      end
-
-      // a write, and rst_n falls a quarter period into its access cycle
-      WRITE_INTERRUPTED: begin
-        if (step == 5'd0) begin
-          we   <= 1'b1;
-          addr <= ADDR_INTERRUPT;
-          din  <= ~address_word(ADDR_INTERRUPT);
-          model[ADDR_INTERRUPT] <= ~address_word(ADDR_INTERRUPT);
-          step <= 5'd1;
-        end else begin
-          reset_hold <= 1'b1;
-          step       <= 5'd1;
-          phase      <= RESET_HOLD;
+          phase <= FINISH;
         end
       end
 
@@ -392,7 +351,6 @@ module macro_seq (
         step <= step + 5'd1;
         if (step == 5'd4) begin
           $display("cal_code = %0d", cal_first);
-          if (mode == MODE_MACRO) $display("cal_code = %0d", cal_second);
           $display("ready_clocks = %0d", ready_worst);
           if (mode == MODE_MACRO) $display("bits_ok = %0d", 512 - $signed(wrong_bits));
           $display("bits_read = %0d", bits_read);

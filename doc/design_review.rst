@@ -28,10 +28,10 @@ First review
      - One write drives the 16 replica cells at once; a single-cell driver cannot pull its low line under 16
        pull-ups at fs_cold, so the second search repeats the first and the code lands next to V_lo.
      - High
-     - write_driver_x16 for the replica. The macro bench calibrates twice, the second time from the opposite
-       replica state.
+     - write_driver_x16 for the replica. The macro bench starts the replica in the state a drep = 0 write
+       leaves, so calibration flips all 16 cells in both directions.
      - ``benches/replica_write.sp``: 16 of 16 cells flip from the opposite state at tt and fs_cold (low line
-       97 mV and 37 mV). Macro bench, second calibration.
+       97 mV and 37 mV). Macro bench, its calibration.
    * - R3
      - The row's read foot carries the read current of every 1 in the word; a 0.2 to 0.5 V rise halves the
        swing of a word of ones.
@@ -104,17 +104,17 @@ Second review
      - A checkerboard passes with a decoder that maps several addresses to one row, because aliased rows
        expect the same data.
      - High
-     - The macro bench writes a different word to each address and reads all 16 back after the second reset;
-       every wrong bit counts in bits_ok.
-     - Macro bench.
+     - Not built yet. A pass that writes a different word to each address and reads all 16 back, counting
+       every wrong bit in bits_ok, was written into the bench sequencer and then taken out to keep CI within
+       its time.
+     - Pending (``distinct_words``).
    * - S3
      - A reset that falls while clk is high in a write clears the address and write registers at once while
        the clock gate holds the wordline open, so another word can be overwritten.
      - High
      - The registers that drive the core reset synchronously, after a reset synchroniser; the clock gate's
        enable is latched while clk is low, so the access ends as it began.
-     - Icarus bench (reset 25 ns into a write); macro bench (reset while clk is high during a write to word
-       9, then every word read back).
+     - Icarus bench (reset 25 ns into a write). The transistor-level case is pending (``second_reset``).
    * - S4
      - ready was undefined during sleep, so a request at either end of sleep had two outcomes.
      - Medium

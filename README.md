@@ -30,7 +30,25 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (nothing is drawn yet). The last column names the run that made
+the figure; `signoff/pending` gives the reason for every row that is not met yet.
+
+| row | limit | figure | corner | status | run |
+|---|---|---|---|---|---|
+| pattern_typical | 512 bits | not yet measured by a finished run | tt | to be judged by CI | `make sim` |
+| pattern | 512 bits | not yet measured by a finished run | all five | to be judged by CI | `signoff run` |
+| ready | at most 40 clocks | 26 clocks | ff_hot | met where measured | `signoff sim ... standby --corner ff_hot` (same calibration) |
+| read_access | at most 40 ns | not yet measured by a finished run | ss_cold, sf_cold, fs_cold | to be judged by CI | `signoff run` |
+| read_margin | at least 40 mV | 361 mV (one sample, seed 1) | tt | pending (16 samples too long for CI) | `make margin-sample` |
+| hold_snm | at least 200 mV | 411 mV worst of 250 samples | sf_cold, 1.4 V, 85 C | met | `signoff sim -j 3 signoff/yarrow.toml snm` |
+| standby_current | at most 3 uA | 13.14 uA | ff_hot | pending (missed) | `signoff sim signoff/yarrow.toml standby --corner ff_hot` |
+| supply_current | at most 100 uA | not yet measured by a valid run | tt | to be judged by CI | `signoff sim signoff/yarrow.toml active --corner tt` |
+| model_code, logic and flow rows | | not built yet | | pending | |
+
+Longer runs of an earlier macro sequence, which also wrote a different word to every address, reset during a
+write and calibrated again, printed no read mismatch in 65 minutes of simulation at tt, fs_cold and ff_hot
+and in 50 minutes at ss_cold and sf_cold; none of them finished, so they give no figure. The offset of column
+0's latch in the margin sample was -1.36 mV.
 
 ## Running it
 
@@ -39,7 +57,7 @@ SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE d_cosim, xschem, Verilator 
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
 pending list `signoff/pending`.
 
-Run the macro bench at the typical corner (about 20 minutes):
+Run the macro bench at the typical corner (about 30 to 40 minutes):
 
     make sim
 
