@@ -1,7 +1,9 @@
 # yarrow-retain build
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
