@@ -38,7 +38,8 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 .control
 set num_threads=1
-tran 5n 10.2u
+* the sequencer prints its figures when it ends, about clock 100 plus the calibration's spare clocks
+tran 5n 10.7u
 wrdata access.dat v(vdd)
 + v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5) v(xcore.rwl6) v(xcore.rwl7)
 + v(xcore.rwl8) v(xcore.rwl9) v(xcore.rwl10) v(xcore.rwl11) v(xcore.rwl12) v(xcore.rwl13) v(xcore.rwl14) v(xcore.rwl15)
