@@ -45,10 +45,10 @@ the figure; `signoff/pending` gives the reason for every row that is not met yet
 | supply_current | at most 100 uA | not yet measured by a valid run | tt | to be judged by CI | `signoff sim signoff/yarrow.toml active --corner tt` |
 | model_code, logic and flow rows | | not built yet | | pending | |
 
-Longer runs of an earlier macro sequence, which also wrote a different word to every address, reset during a
-write and calibrated again, printed no read mismatch in 65 minutes of simulation at tt, fs_cold and ff_hot
-and in 50 minutes at ss_cold and sf_cold; none of them finished, so they give no figure. The offset of column
-0's latch in the margin sample was -1.36 mV.
+Runs of an earlier, longer macro sequence (which also wrote a different word to every address, reset during a
+write and calibrated again) at tt, fs_cold and ff_hot printed no read mismatch; they ended before the
+sequencer's closing figures, so they give no bits_ok, and their worst read access was 3.75, 6.05 and 3.62 ns
+(`python3 -m yarrow.access` on their saved waveforms). The offset of column 0's latch in the margin sample was -1.36 mV.
 
 ## Running it
 
