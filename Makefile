@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists cosim
+all: netlists cosim bench-cosim margin-cosim
 
 netlists: $(NETLISTS)
 
@@ -60,6 +60,42 @@ $(COSIM_BUILD)/yarrow_cosim.so: $(COSIM_SOURCES)
 
 cosim: $(COSIM_BUILD)/yarrow_cosim.so
 
+# the margin bench's logic: yarrow_ctrl and its own sequencer, in a folder of its own
+MARGIN_COSIM_BUILD := $(BUILD)/margin_cosim
+MARGIN_COSIM_SOURCES := rtl/margin_cosim.v $(CTRL_SOURCES) benches/margin_seq.sv
+
+.PHONY: margin-cosim
+
+$(MARGIN_COSIM_BUILD)/margin_cosim.so: $(MARGIN_COSIM_SOURCES)
+	@rm -rf $(MARGIN_COSIM_BUILD) && mkdir -p $(MARGIN_COSIM_BUILD)
+	cd $(MARGIN_COSIM_BUILD) && ngspice vlnggen -- -Wall --top-module margin_cosim \
+	  $(addprefix $(abspath .)/,$(MARGIN_COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(MARGIN_COSIM_BUILD)/vlnggen.log; exit 1; }
+
+margin-cosim: $(MARGIN_COSIM_BUILD)/margin_cosim.so
+
+# --- logic of the standby and active benches: each library in its own folder ---
+STANDBY_BUILD := $(BUILD)/standby_cosim
+STANDBY_SOURCES := rtl/standby_cosim.v $(CTRL_SOURCES)
+ACTIVE_BUILD := $(BUILD)/active_cosim
+ACTIVE_SOURCES := rtl/active_cosim.v benches/active_seq.sv
+
+.PHONY: bench-cosim
+
+$(STANDBY_BUILD)/standby_cosim.so: $(STANDBY_SOURCES)
+	@rm -rf $(STANDBY_BUILD) && mkdir -p $(STANDBY_BUILD)
+	cd $(STANDBY_BUILD) && ngspice vlnggen -- -Wall --top-module standby_cosim \
+	  $(addprefix $(abspath .)/,$(STANDBY_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(STANDBY_BUILD)/vlnggen.log; exit 1; }
+
+$(ACTIVE_BUILD)/active_cosim.so: $(ACTIVE_SOURCES)
+	@rm -rf $(ACTIVE_BUILD) && mkdir -p $(ACTIVE_BUILD)
+	cd $(ACTIVE_BUILD) && ngspice vlnggen -- -Wall --top-module active_cosim \
+	  $(addprefix $(abspath .)/,$(ACTIVE_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(ACTIVE_BUILD)/vlnggen.log; exit 1; }
+
+bench-cosim: $(STANDBY_BUILD)/standby_cosim.so $(ACTIVE_BUILD)/active_cosim.so
+
 # --- sign-off ---
 .PHONY: sim check test
 
@@ -73,8 +109,3 @@ test:
 check: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
-
-# one mismatch sample of the margin bench at tt, outside sign-off (about 20 minutes)
-.PHONY: margin-sample
-margin-sample: all
-	scripts/margin_sample.sh tt 1

@@ -2,7 +2,6 @@
 
 module macro_seq (
   input  logic        clk,
-  input  logic        clk_q,      // clk delayed by a quarter period
   input  logic [2:0]  mode,       // 0 macro, 1 active, 2 standby, 3 calibrate only, 4 margin
   input  logic        ready,
   input  logic [15:0] dout,
@@ -26,8 +25,6 @@ module macro_seq (
   localparam int         READY_TIMEOUT  = 100;
   localparam int         WINDOW_CLOCKS  = 16;
   localparam int         WINDOW_START   = 50;   // first access of the active window, index of its rising edge
-  localparam logic [3:0] ADDR_ONES      = 4'd3;
-  localparam logic [3:0] ADDR_ZEROS     = 4'd12;
   // margin: the bench's deck times its ramp from these two numbers
   localparam int         OFFSET_START   = 56;   // first offset read, index of its rising edge
   localparam int         OFFSET_CLOCKS  = 51;
@@ -39,8 +36,6 @@ module macro_seq (
     READ_CHECKER,
     WRITE_INVERSE,
     READ_INVERSE,
-    WRITE_PAIR,
-    READ_PAIR,
     ACTIVE_FILL,
     ACTIVE_WAIT,
     ACTIVE_WINDOW,
@@ -150,8 +145,9 @@ module macro_seq (
     for (int i = 0; i < 16; i++) model[i] = 16'd0;
   end
 
-  // reset released or asserted a quarter period after a rising edge, while clk is high
-  always @(posedge clk_q)
+  // reset released or asserted at a falling edge of clk, half a period from the rising edges that the reset
+  // synchroniser samples
+  always @(negedge clk)
     rst_n <= ~reset_hold;
 
   // offset reads: the strobe is clk gated by an enable taken while clk is low, as in yarrow_ctrl
@@ -242,34 +238,8 @@ module macro_seq (
           step <= 5'd0;
           case (phase)
             READ_CHECKER:  phase <= WRITE_INVERSE;
-            READ_INVERSE:  phase <= WRITE_PAIR;
             default:       phase <= FINISH;
           endcase
-        end
-      end
-
-      WRITE_PAIR: begin
-        we   <= 1'b1;
-        addr <= step[0] ? ADDR_ZEROS : ADDR_ONES;
-        din  <= step[0] ? 16'h0000 : 16'hFFFF;
-        if (step[0]) model[ADDR_ZEROS] <= 16'h0000;
-        else         model[ADDR_ONES]  <= 16'hFFFF;
-        step <= step + 5'd1;
-        if (step == 5'd1) begin
-          step  <= 5'd0;
-          phase <= READ_PAIR;
-        end
-      end
-
-      READ_PAIR: begin
-        re           <= 1'b1;
-        issue_read   <= 1'b1;
-        addr         <= step[0] ? ADDR_ZEROS : ADDR_ONES;
-        issue_expect <= step[0] ? model[ADDR_ZEROS] : model[ADDR_ONES];
-        step         <= step + 5'd1;
-        if (step == 5'd1) begin
-          step  <= 5'd0;
-          phase <= FINISH;
         end
       end
 

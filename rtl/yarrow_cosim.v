@@ -9,7 +9,10 @@ module yarrow_cosim (
   // that a 21-bit vector of the two-bit layout still reads modes 0 to 3.
   wire [2:0]  mode  = {digital_in[21], digital_in[18:17]};
   wire        clk   = digital_in[20];
-  wire        clk_q = digital_in[19];
+  // bit 19 once carried a quarter-period clock; the decks tie it low and the sequencer reads no other clock
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire        spare = digital_in[19];
+  /* verilator lint_on UNUSEDSIGNAL */
   wire [15:0] q     = digital_in[16:1];
   wire        qr    = digital_in[0];
 
@@ -25,7 +28,6 @@ module yarrow_cosim (
 
   macro_seq sequencer (
     .clk      (clk),
-    .clk_q    (clk_q),
     .mode     (mode),
     .ready    (ready),
     .dout     (dout),

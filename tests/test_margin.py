@@ -1,4 +1,7 @@
-"""Read margin and latch offset: known levels and offset, worst in either order, sign, bad input."""
+"""Read margin and latch offset: known levels and offset, worse side in either order, sign, bad input."""
+
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +13,7 @@ SUPPLY = 1.8
 STEP = 0.1e-9
 PERIOD = 100e-9
 SENSE_DELAY = 7.05e-9
-ROWS = ("rwl3", "rwl5", "rwl10", "rwl12")
+UNIT = SUPPLY / 1024
 
 
 def edge(time, at, width=0.5e-9):
@@ -28,12 +31,25 @@ def kick(time, waves, start):
     waves["vref"][after & (time < start + 40e-9)] -= 0.1
 
 
-def waveforms(reads, offset, vref=1.45, steps=None, gate_off=6e-9, ones=None):
-    """reads: [(row, rbl at the sense instant)], one a cycle from cycle 1; then the offset reads of the ramp
-    steps (rbl - vref), one a cycle. The latch decides 1 where rbl - vref < offset. RBL falls at 0.1 V/ns
-    in a read of 1, so the level at the sense instant is the given one. ones: the decisions, where given."""
-    steps = np.arange(-50e-3, 50.1e-3, 2e-3) if steps is None else np.asarray(steps)
-    cycles = 1 + len(reads) + 2 + len(steps) + 2
+def search(offset, shift):
+    """The sequencer's binary search: inputs (rbl - vref) and decisions of its reads, where the source lands
+    shift away from its code and the latch decides 1 under the offset."""
+    trial, step, found = 0, 32, []
+    for _ in range(margin.OFFSET_READS):
+        value = trial * UNIT + shift
+        one = value < offset
+        found.append((value, one))
+        trial += step if one else -step
+        step //= 2
+    return found
+
+
+def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3):
+    """Replica reads (row low), then the reads of the two words, one a cycle from cycle 1 with the given RBL at
+    the sense instant, then the offset reads, one a cycle. RBL falls at 0.1 V/ns in a read of 1, so the level
+    at the sense instant is the given one."""
+    trials = search(offset, -16e-3) if trials is None else trials
+    cycles = 1 + replica_reads + len(levels) + len(trials) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
     waves = {name: np.zeros(time.size) for name in margin.SIGNALS}
     waves["vdd"][:] = SUPPLY
@@ -41,113 +57,99 @@ def waveforms(reads, offset, vref=1.45, steps=None, gate_off=6e-9, ones=None):
     waves["rbl"][:] = SUPPLY
     waves["gate_p"][:] = SUPPLY
     decision = np.zeros(time.size)
-    for number, (row, level) in enumerate(reads):
+    for number in range(replica_reads):
         start = (1 + number) * PERIOD
-        waves[row] += pulse(time, start + 2e-9, start + 50e-9)
+        waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
+        kick(time, waves, start)
+    first = 1 + replica_reads
+    for number, level in enumerate(levels):
+        start = (first + number) * PERIOD
+        waves["rwl"] += pulse(time, start + 2e-9, start + 50e-9)
         waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
         inside = (time > start + 2e-9) & (time < start + 60e-9)
         slope = 0.1e9 if level < vref else 0
         waves["rbl"][inside] = level - slope * (time[inside] - start - SENSE_DELAY)
         kick(time, waves, start)
-    first = 1 + len(reads) + 2
-    for number, value in enumerate(steps):
+        decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if level < vref else 0
+    first += len(levels)
+    for number, (value, one) in enumerate(trials):
         start = (first + number) * PERIOD
-        waves["gate_n"] += pulse(time, start + 3e-9, start + gate_off)
-        waves["gate_p"] -= pulse(time, start + 3e-9, start + gate_off)
+        waves["rwl"] += pulse(time, start + 2e-9, start + 50e-9)
+        waves["gate_n"] += pulse(time, start + 1.5e-9, start + gate_off)
+        waves["gate_p"] -= pulse(time, start + 1.5e-9, start + gate_off)
         waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
-        inside = (time > start + 3e-9) & (time < start + 60e-9)
+        inside = (time > start + 1.5e-9) & (time < start + 60e-9)
         waves["rbl"][inside] = vref + value
         kick(time, waves, start)
-        later = time > start + SENSE_DELAY + 1e-9
-        one = value < offset if ones is None else ones[number]
-        decision[later] = SUPPLY if one else 0
+        decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if one else 0
     waves["q"] = decision
     return time, waves
 
 
-TYPICAL = [("rwl3", 1.20), ("rwl5", 1.15), ("rwl10", 1.78), ("rwl12", 1.74)]
-
-
 def test_known_margin_and_offset():
-    figures = margin.measure(*waveforms(TYPICAL, offset=7e-3))
-    # offset between the steps 6 and 8 mV; worse side: vref 1.45 - V_lo 1.20 = 250 mV
-    assert figures["latch_offset_mv"] == pytest.approx(7.0, abs=0.05)
-    assert figures["vlo_mv"] == pytest.approx(1200, abs=0.5)
-    assert figures["vhi_mv"] == pytest.approx(1740, abs=0.5)
+    print("margin: V_lo 1.20 V, V_hi 1.74 V, vref 1.45 V, offset +7 mV")
+    figures = margin.measure(*waveforms(offset=7e-3))
+    # worse side: vref 1.45 - V_lo 1.20 = 250 mV, against V_hi 1.74 - 1.45 = 290 mV
+    assert figures["latch_offset_mv"] == pytest.approx(7.0, abs=UNIT * 1e3)
+    assert figures["offset_resolution_mv"] == pytest.approx(UNIT * 1e3, abs=0.01)
+    assert figures["v_lo_mv"] == pytest.approx(1200, abs=0.5)
+    assert figures["v_hi_mv"] == pytest.approx(1740, abs=0.5)
     assert figures["vref_mv"] == pytest.approx(1450, abs=0.5)
-    assert figures["margin_mv"] == pytest.approx(250 - 7, abs=0.1)
+    assert figures["margin_mv"] == pytest.approx(250 - figures["latch_offset_mv"], abs=0.01)
+    assert figures["margin_mv"] == pytest.approx(243, abs=UNIT * 1e3)
 
 
 def test_negative_offset_has_its_sign():
-    figures = margin.measure(*waveforms(TYPICAL, offset=-13e-3))
-    assert figures["latch_offset_mv"] == pytest.approx(-13.0, abs=0.05)
-    assert figures["margin_mv"] == pytest.approx(250 - 13, abs=0.1)
+    figures = margin.measure(*waveforms(offset=-13e-3))
+    assert figures["latch_offset_mv"] == pytest.approx(-13.0, abs=UNIT * 1e3)
+    assert figures["margin_mv"] == pytest.approx(250 + figures["latch_offset_mv"], abs=0.01)
 
 
-@pytest.mark.parametrize("first, second", [(1.20, 1.26), (1.26, 1.20)])
-def test_worst_read_of_one_in_either_order(first, second):
-    reads = [("rwl3", first), ("rwl5", second), ("rwl10", 1.78), ("rwl12", 1.74)]
-    figures = margin.measure(*waveforms(reads, offset=1e-3))
-    assert figures["vlo_mv"] == pytest.approx(1260, abs=0.5)
-    assert figures["margin_mv"] == pytest.approx(190 - 1, abs=0.1)
+@pytest.mark.parametrize("levels, side", [((1.20, 1.66), 210), ((1.26, 1.74), 190)])
+def test_worse_side_either_way(levels, side):
+    # the zero side (V_hi 1.66 V) sets the margin in one case, the one side (V_lo 1.26 V) in the other
+    figures = margin.measure(*waveforms(levels=levels, offset=2e-3))
+    assert figures["margin_mv"] == pytest.approx(side - figures["latch_offset_mv"], abs=0.01)
 
 
-@pytest.mark.parametrize("first, second", [(1.62, 1.66), (1.66, 1.62)])
-def test_worst_read_of_zero_in_either_order(first, second):
-    # vref - V_lo = 250 mV, V_hi - vref = 170 mV: the zero side sets the margin
-    reads = [("rwl3", 1.20), ("rwl5", 1.15), ("rwl10", first), ("rwl12", second)]
-    figures = margin.measure(*waveforms(reads, offset=-3e-3))
-    assert figures["vhi_mv"] == pytest.approx(1620, abs=0.5)
-    assert figures["margin_mv"] == pytest.approx(170 - 3, abs=0.1)
+def test_words_in_their_order():
+    # the first read is of 0xFFFF (column 0 holds 1): a low first level is V_lo, whatever its value
+    figures = margin.measure(*waveforms(levels=(1.10, 1.70), offset=0))
+    assert (figures["v_lo_mv"], figures["v_hi_mv"]) == pytest.approx((1100, 1700), abs=0.5)
 
 
-def test_flip_outside_the_ramp_fails():
+def test_replica_reads_are_left_out():
+    figures = margin.measure(*waveforms(replica_reads=8))
+    assert figures["v_lo_mv"] == pytest.approx(1200, abs=0.5)
+
+
+def test_offset_outside_the_search_fails():
     with pytest.raises(MeasurementError, match="widen"):
-        margin.measure(*waveforms(TYPICAL, offset=60e-3))
+        margin.measure(*waveforms(offset=120e-3))
     with pytest.raises(MeasurementError, match="widen"):
-        margin.measure(*waveforms(TYPICAL, offset=-60e-3))
+        margin.measure(*waveforms(offset=-140e-3))
 
 
-def test_decision_turning_back_fails():
-    steps = np.arange(-50e-3, 50.1e-3, 2e-3)
-    ones = (steps < 0) | ((steps > 20e-3) & (steps < 30e-3))
-    with pytest.raises(MeasurementError, match="3 times"):
-        margin.measure(*waveforms(TYPICAL, offset=0, steps=steps, ones=ones))
+def test_decisions_that_overlap_fail():
+    trials = search(5e-3, 0)
+    trials[-1] = (trials[-1][0] + 10e-3, True)
+    with pytest.raises(MeasurementError, match="lies above"):
+        margin.measure(*waveforms(trials=trials))
 
 
 def test_gate_on_at_the_sense_instant_fails():
     with pytest.raises(MeasurementError, match="still on"):
-        margin.measure(*waveforms(TYPICAL, offset=0, gate_off=8e-9))
+        margin.measure(*waveforms(gate_off=8e-9))
 
 
 def test_missing_offset_read_fails():
     with pytest.raises(MeasurementError, match="offset reads"):
-        margin.measure(*waveforms(TYPICAL, offset=0, steps=np.arange(-50e-3, 48.1e-3, 2e-3)))
+        margin.measure(*waveforms(trials=search(0, 0)[:-1]))
 
 
-def test_falling_ramp_fails():
-    with pytest.raises(MeasurementError):
-        margin.measure(*waveforms(TYPICAL, offset=0, steps=np.arange(50e-3, -50.1e-3, -2e-3)))
-
-
-def test_wiggle_away_from_the_turn_is_kept():
-    steps = np.arange(-50e-3, 50.1e-3, 2e-3)
-    steps[5] -= 5e-3
-    figures = margin.measure(*waveforms(TYPICAL, offset=11e-3, steps=steps))
-    assert figures["latch_offset_mv"] == pytest.approx(11.0, abs=0.05)
-
-
-def test_falling_input_across_the_turn_fails():
-    steps = np.arange(-50e-3, 50.1e-3, 2e-3)
-    steps[31] = steps[30] - 1e-3   # the first step decided 0 lies under the last decided 1
-    ones = np.arange(steps.size) <= 30
-    with pytest.raises(MeasurementError, match="across the turn"):
-        margin.measure(*waveforms(TYPICAL, offset=0, steps=steps, ones=ones))
-
-
-def test_row_not_read_fails():
-    with pytest.raises(MeasurementError, match="read once"):
-        margin.measure(*waveforms(TYPICAL[:3], offset=0))
+def test_missing_word_read_fails():
+    with pytest.raises(MeasurementError, match="without the gate"):
+        margin.measure(*waveforms(levels=(1.20,)))
 
 
 def save(path, time, waves):
@@ -155,11 +157,11 @@ def save(path, time, waves):
 
 
 def test_file_round_trip(tmp_path, capsys):
-    save(tmp_path, *waveforms(TYPICAL, offset=-5e-3))
+    save(tmp_path, *waveforms(offset=-5e-3))
     assert margin.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["latch_offset_mv"]) == pytest.approx(-5.0, abs=0.05)
-    assert float(printed["margin_mv"]) == pytest.approx(245, abs=0.1)
+    assert float(printed["latch_offset_mv"]) == pytest.approx(-5.0, abs=UNIT * 1e3)
+    assert float(printed["margin_mv"]) == pytest.approx(250 - 5, abs=UNIT * 1e3)
 
 
 def test_garbled_file_fails(tmp_path):
@@ -169,7 +171,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_wrong_column_count_fails(tmp_path):
-    time, waves = waveforms(TYPICAL, offset=0)
+    time, waves = waveforms()
     np.savetxt(tmp_path / "margin.dat", np.column_stack([time, waves["vdd"], time, waves["sae"]]))
     with pytest.raises(MeasurementError, match="columns"):
         margin.read_waveforms(tmp_path / "margin.dat")
@@ -178,3 +180,53 @@ def test_wrong_column_count_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         margin.main([str(tmp_path)])
+
+
+ROOT = Path(__file__).parent.parent
+LEAF_OF = {
+    "margin_column_group": {
+        **{name: ("bitcell10t", name) for name in ("MPL", "MPR", "MNL", "MNR", "MAL", "MAR", "MR1", "MR2", "MR3", "MR4")},
+        "MP": ("rbl_precharge", "MP"),
+        **{name: ("write_driver", name) for name in ("MPD", "MND", "MPLA", "MPLB", "MNLA", "MNLB", "MPRA", "MPRB",
+                                                     "MNRA", "MNRB")},
+        **{name: ("sense_latch", name) for name in ("MSPP", "MSNP", "MSPN", "MSNN", "CP", "CN", "CCP", "CCN", "MIP",
+                                                    "MIN", "MT")},
+        "MR3_IN": ("sense_latch", "MR3"), "MR4_IN": ("sense_latch", "MR4"), "MR12": ("sense_latch", "MR1"),
+    },
+    "margin_latch_control": {name: ("sense_latch", name) for name in (
+        "MPE", "MNE", "MPSA", "MPSB", "MNSA", "MNSB", "MPS", "MNS", "MPD", "MND", "MPTA", "MPTB", "MNTA", "MNTB",
+        "MPL", "MNL", "MPM", "MNM")},
+}
+
+
+def leaf_devices(cell):
+    """{name: (model, W, L)} of a leaf's kit devices, from its schematic."""
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    found = {}
+    for model, attributes in re.findall(r"C \{sky130_fd_pr/(\w+)\.sym\}[^{]*\{([^}]*)\}", text):
+        fields = dict(re.findall(r"(\w+)=(\S+)", attributes))
+        found[fields["name"]] = (model, float(fields["W"]), float(fields["L"]))
+    return found
+
+
+def bench_copies():
+    """{subcircuit: {name: (model, W, L)}} of the devices in the bench's column group and latch control."""
+    text = (ROOT / "benches" / "margin_columns.sp").read_text().replace("\n+", " ")
+    copies = {}
+    for cell, body in re.findall(r"(?ms)^\.subckt (\S+).*?\n(.*?)^\.ends", text):
+        copies[cell] = {}
+        for name, model, rest in re.findall(r"(?m)^x(\w+) .*?sky130_fd_pr__(\w+) (.*)$", body):
+            fields = dict(re.findall(r"(\w+)=(\S+)", rest))
+            copies[cell][name.upper()] = (model, float(fields["W"]), float(fields["L"]))
+    return copies
+
+
+def test_bench_copies_match_their_leaves():
+    print("margin: comparing the bench's device copies with the leaf schematics")
+    copies = bench_copies()
+    assert set(copies) == set(LEAF_OF)
+    for cell, devices in copies.items():
+        assert set(devices) == set(LEAF_OF[cell]), cell
+        for name, copy in devices.items():
+            leaf, original = LEAF_OF[cell][name]
+            assert copy == leaf_devices(leaf)[original], f"{cell} {name} differs from {leaf} {original}"

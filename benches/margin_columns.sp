@@ -1,0 +1,85 @@
+* the other columns of the margin bench, at the read row
+
+* Columns 1 to 15 are here by what they hang on the shared lines. Each keeps its cell on the read row (so the
+* row's read foot carries the current of every 1 in the word, and the cell's q dips with the foot as in a real
+* read), its read bitline with precharge, its write driver, and the front end of its sense latch: the sampling
+* switches, capacitors and input pair, which is what the latch hangs on vref and on its bitline.
+* Columns 1 to 14 hold the same bit in both words, so they are one group of n = 14: every device is the leaf's
+* at m = n, which is n such columns side by side (the kit scales each device's mismatch by its mult). Sizes are
+* those of bitcell10t, rbl_precharge, write_driver and sense_latch; tests/test_margin.py checks them.
+.subckt margin_column_group d wen pchb son sonb tl vref wwl rwl rwlb vdd vss n=1
+
+* cell
+xmpl q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmpr qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmnl q qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmnr qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmal wbl wwl q vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmar wblb wwl qb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmr2 rbl rwl x vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult={n} m={n}
+xmr1 x q rwlb vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult={n} m={n}
+xmr3 x rwl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmr4 x q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+
+* precharge
+xmp rbl pchb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult={n} m={n}
+
+* write driver
+xmpd db d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+xmnd db d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmpla wbl wen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmplb wbl db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmnla wbl wen lmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+xmnlb lmid db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+xmpra wblb wen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmprb wblb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmnra wblb wen rmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+xmnrb rmid d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+
+* latch front end: sampling switches, sample and tail-coupling capacitors, input pair, tail and its resets
+xmspp vp sonb rbl vp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xmsnp rbl son vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xmspn vn sonb vref vn sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xmsnn vref son vn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xcp vp vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
+xcn vn vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
+xccp vp tl sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
+xccn vn tl sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
+xmip x_in vp cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
+xmin y_in vn cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
+xmt cs tl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmr3_in x_in tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmr4_in y_in tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+* the output resets' gates, the rest of the latch's load on tl
+xmr12 vdd tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 mult={2*n} m={2*n}
+
+* the column's wire as in column (13 fF) and its 15 other cells, n times: RBL 13 + 15 x 0.34 = 18.1 fF,
+* WBL and WBLB 13 + 15 x 0.29 = 17.4 fF (a cell's load on its pin at tt, 1.2 to 1.8 V, from a ramp on the pin)
+cload_rbl rbl vss {n*18.1f}
+cload_wbl wbl vss {n*17.4f}
+cload_wblb wblb vss {n*17.4f}
+.ends margin_column_group
+
+* The sample-switch and tail control of sense_latch, for all 15 front ends: each device at m = 15, so every
+* front end sees its own latch's edges, and sae carries the 15 latches' inputs.
+.subckt margin_latch_control sae son sonb tl vdd vss
+xmpe saeb sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmne saeb sae vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmpsa son1 sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 mult=15 m=15
+xmpsb son tld son1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 mult=15 m=15
+xmnsa son sae vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmnsb son tld vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmps sonb son vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmns sonb son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmpd sond sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmnd sond sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmpta tl1 saeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.08631 nrs=0.08631 mult=15 m=15
+xmptb tl sond tl1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.08631 nrs=0.08631 mult=15 m=15
+xmnta tl saeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=15 m=15
+xmntb tl sond vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=15 m=15
+xmpl tlb tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmnl tlb tl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+xmpm tld tlb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmnm tld tlb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
+.ends margin_latch_control
