@@ -37,8 +37,11 @@ xcore acc a0 a1 a2 a3 rd wr rep
 .control
 set num_threads=1
 * the sequencer prints its figures when it ends: at edge 98 when ready rises 26 clocks after reset (9.85 us),
-* so the run leaves four clocks for a slower calibration
-tran 5n 10.3u
+* so the run leaves four clocks for a slower calibration.
+* uic: the run starts from the initial conditions (every cell and latch set by array_start.sp, the rest at 0 V,
+* the supplies at full value from the first step) in place of an operating point, which for 5,000 kit devices
+* took 175 gmin steps and about 9 minutes (notes/macro_operating_point.md). The reset clocks settle the rest.
+tran 5n 10.3u uic
 wrdata access.dat v(vdd)
 + v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5) v(xcore.rwl6) v(xcore.rwl7)
 + v(xcore.rwl8) v(xcore.rwl9) v(xcore.rwl10) v(xcore.rwl11) v(xcore.rwl12) v(xcore.rwl13) v(xcore.rwl14) v(xcore.rwl15)

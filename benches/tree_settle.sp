@@ -1,11 +1,7 @@
 * settling of vref after a code step
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/ref_string.spice
 .include ../build/xschem/ref_tree.spice
 .include ../build/xschem/sense_latch.spice
-.param vdd=1.8
-.temp 27
 .option num_threads=1
 
 * supply and string
