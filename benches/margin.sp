@@ -38,14 +38,18 @@ xreplica drep wen pchb sae vref qr wwl_rep rwl_rep rwlb_rep vdd 0 replica_column
 xstring lad_en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ref_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 c0 c1 c2 c3 c4 vref vdd 0 ref_tree
 
-* control lines along 17 columns, 16 fF each as in yarrow_core; vref along 17 latches and the tree, 30 fF
+* Wires, once each as in yarrow_core: pchb, sae and wen cross 17 columns of 4.5 um plus 5 um to the timer,
+* about 80 um of metal 1 at 0.2 fF/um, 16 fF; vref runs 80 um along the 17 latches and about 70 um to the
+* tree, 150 um at 0.2 fF/um, 30 fF
 cwire_pchb pchb 0 16f
 cwire_sae sae 0 16f
 cwire_wen wen 0 16f
 cwire_vref vref 0 30f
 
-* Offset source: a 10-bit R-2R ladder on the sequencer's code, VDD x code / 1024, 2 k out, held by 2 pF against
-* the bitline's charge. The sequencer centres it on the calibrated tap and searches 63 units either side.
+* Offset source, an instrument of the bench and no part of the macro: a 10-bit R-2R ladder on the sequencer's
+* code, VDD x code / 1024, 2 k out, held by 2 pF against the bitline's charge. The sequencer centres it on the
+* calibrated tap and searches 63 units either side. The latch decides on RBL as it stands at the sense instant,
+* so the gate's charge injection and the source's error fall out of the measured offset.
 rdac_end r0 0 4k
 rdac_bit0 l0 r0 4k
 rdac_ladder0 r0 r1 2k

@@ -54,8 +54,9 @@ xmr4_in y_in tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 xmr12 vdd tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 mult={2*n} m={2*n}
 
-* the column's wire as in column (13 fF) and its 15 other cells, n times: RBL 13 + 15 x 0.34 = 18.1 fF,
-* WBL and WBLB 13 + 15 x 0.29 = 17.4 fF (a cell's load on its pin at tt, 1.2 to 1.8 V, from a ramp on the pin)
+* Each column's wire, as in column: 16 cells at 3.5 um plus 10 um to the periphery, 66 um of metal 2 at
+* 0.2 fF/um, 13 fF. With its 15 other cells, n times: RBL 13 + 15 x 0.34 = 18.1 fF, WBL and WBLB
+* 13 + 15 x 0.29 = 17.4 fF (a cell's load on its pin at tt, 1.2 to 1.8 V, from a ramp on the pin).
 cload_rbl rbl vss {n*18.1f}
 cload_wbl wbl vss {n*17.4f}
 cload_wblb wblb vss {n*17.4f}

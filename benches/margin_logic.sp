@@ -27,7 +27,8 @@ aoutputs [logic_acc logic_rd logic_wr logic_rep logic_d0 logic_d_mid logic_d15 l
 + l9 l8 l7 l6 l5 l4 l3 l2 l1 l0]
 + to_analog
 
-* input buffers: the two latch outputs enter the logic through a kit buffer and a wire
+* input buffers: the two latch outputs reach the logic through about 100 um of metal 2 at 0.2 fF/um (20 fF)
+* and a kit buffer
 xin_qr qr vss vss vdd vdd in_qr sky130_fd_sc_hd__buf_1
 xin_q0 q0 vss vss vdd vdd in_q0 sky130_fd_sc_hd__buf_1
 cwire_qr qr vss 20f

@@ -1,6 +1,8 @@
 """Read margin and latch offset: known levels and offset, worse side in either order, sign, bad input."""
 
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -180,6 +182,17 @@ def test_wrong_column_count_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         margin.main([str(tmp_path)])
+
+
+@pytest.mark.parametrize("content", [None, "0 1.8\n1e-9 nan\n"])
+def test_post_script_exits_nonzero_on_bad_input(tmp_path, content):
+    print("margin: the post script on a missing and on a garbled margin.dat")
+    if content is not None:
+        (tmp_path / "margin.dat").write_text(content)
+    result = subprocess.run([sys.executable, "-m", "yarrow.margin", str(tmp_path)], cwd=Path(__file__).parent.parent,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "margin_mv" not in result.stdout
 
 
 ROOT = Path(__file__).parent.parent

@@ -14,6 +14,6 @@ Seen:
   the read after it discharges RBL from 1.8 to 0.98 V at sae, and q0 reads 1.
 
 Cause: these runs used xtrtol = 7, which the macro bench showed to flip idle cells and upset reads (see
-macro_bench_time.md). With ngspice's default, `make margin-sample` (tt, tt_mm seed 1, the sampling latch)
+macro_bench_time.md). With ngspice's default, one sample run outside sign-off (tt, tt_mm seed 1, the sampling latch)
 gave margin_mv 361.1, latch_offset_mv -1.36, V_lo 984 mV, V_hi 1815 mV and vref 1347 mV, and the latch's
 decision turned once in the ramp. The sign check with a deliberate imbalance is still to be run.

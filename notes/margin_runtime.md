@@ -13,7 +13,9 @@ Causes:
 - The sequence is 113 clocks: reset, calibration (24 clocks at tt), 4 writes, 4 reads, a wait to the fixed
   edge 56, and 51 offset reads.
 
-Fix so far: none that holds. xtrtol = 7 halved the transient but flipped idle cells in the macro bench (see
-macro_bench_time.md), so the deck keeps ngspice's default. The bench is not in the sign-off configuration;
-`make margin-sample` runs one sample outside it. Fewer devices (one cell row in the slices, fewer decoder load
-gates) and fewer ramp steps are the next steps towards a sample short enough for CI.
+xtrtol = 7 halved the transient but flipped idle cells in the macro bench (see macro_bench_time.md), so the
+deck keeps ngspice's default. At the time the bench was left out of the sign-off configuration and a make
+target ran one sample outside it (since removed).
+
+Fix: a reduced circuit of about 930 devices with the searches run by the logic in one transient and the offset
+found by a binary search of seven reads: 2 to 3 minutes a sample (margin_reduced_bench.md).
