@@ -103,6 +103,12 @@ bench-cosim: $(STANDBY_BUILD)/standby_cosim.so $(ACTIVE_BUILD)/active_cosim.so
 sim: all
 	signoff sim signoff/yarrow.toml macro --corner tt
 
+# the design review's runs quoted in doc/design_review.rst (R2, R4, R7, R8), outside sign-off
+.PHONY: review
+review: all
+	signoff sim -j 3 signoff/yarrow.toml replica_write timer_order --corner tt,ss_cold,fs_cold --out $(BUILD)/review/write_timer
+	signoff sim -j 2 signoff/yarrow.toml tree_settle --corner ss_cold,sf_cold --out $(BUILD)/review/tree
+
 test:
 	python3 -m pytest -q tests
 

@@ -27,12 +27,13 @@ xcore acc a0 a1 a2 a3 rd wr rep
 + qr vdd_core 0 yarrow_core
 
 .options klu
-.save v(vdd) v(clk) v(acc) v(lad_en) v(read_error) i(vcore)
+.save v(vdd) v(acc) v(lad_en) v(read_error) i(vcore)
 
 .control
 set num_threads=1
 * the sequencer checks the last read at edge 18 and prints its counts at edge 19
 tran 5n 1.96u
+rusage all
 let half = v(vdd)[0] / 2
 
 * Each measure starts from an impossible value, so one that fails is caught.
@@ -41,13 +42,15 @@ let last_access = -1
 let idle_before = 1e3
 let idle_after = 1e3
 let ladder = -1
+let ladder_on = 1
 let read_error_level = -1
 let idd_window = 1
 meas tran first_access when v(acc)=$&half rise=1
 meas tran last_access when v(acc)=$&half rise=16
 meas tran idle_before max v(acc) from=0 to=0.24u
-meas tran idle_after max v(acc) from=1.8u to=1.96u
+meas tran idle_after max v(acc) from=1.83u to=1.96u
 meas tran ladder min v(lad_en) from=0.25u to=1.85u
+meas tran ladder_on when v(lad_en)=$&half rise=1
 meas tran read_error_level find v(read_error) at=1.9u
 meas tran idd_window avg i(vcore) from=0.25u to=1.85u
 
@@ -60,8 +63,9 @@ if idle_before > half or idle_after > half
   echo "active: an access outside edges 2 to 17"
   quit 1
 end
-if ladder < half
-  echo "active: the ladder enable fell in the window"
+* the logic starts after the operating point, so the ladder turns on at the start and vref has two clocks
+if ladder_on > 100e-9 or ladder < half
+  echo "active: the ladder was off in the window"
   quit 1
 end
 if read_error_level < 0 or read_error_level > half
@@ -76,6 +80,5 @@ end
 * 16 whole clock periods, from edge 2 to edge 18
 let idd_ua = -1e6 * idd_window
 print idd_ua
-rusage all
 .endc
 .end

@@ -44,8 +44,9 @@ module active_seq (
   logic        gate_latched;
 
   // The array starts as the 16-word LFSR fill (benches/active_start.sp, written by active_start.py from the
-  // same LFSR), and the ladder is on with the code set, so the operating point settles vref before the first
-  // edge. The other core lines start as yarrow_ctrl leaves them after a calibration.
+  // same LFSR). The operating point sees every output low; these values reach the core as the run starts, so
+  // the ladder is on with the code set two clocks before the first access. The other core lines start as
+  // yarrow_ctrl leaves them after a calibration.
   initial begin
     lfsr = LFSR_START;
     for (int i = 0; i < 16; i++) begin

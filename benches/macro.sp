@@ -26,8 +26,10 @@ xcore acc a0 a1 a2 a3 rd wr rep
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 
-* ngspice cuts trtol to 1 for the XSPICE parts; xtrtol=7 would halve the run but flipped idle cells
-.options klu
+* ngspice cuts trtol to 1 for the XSPICE parts; xtrtol=7 would halve the run but flipped idle cells.
+* bypass: a device whose terminal voltages moved less than the tolerances since its last evaluation keeps its
+* last currents and charges; the time steps stay as they are (notes/macro_bench_time.md)
+.options klu bypass=1
 .save v(vdd) v(ready) v(acc) v(qr) v(lad_en) v(xcore.vref) v(xcore.sae) v(xcore.wl_dummy)
 + v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5) v(xcore.rwl6) v(xcore.rwl7)
 + v(xcore.rwl8) v(xcore.rwl9) v(xcore.rwl10) v(xcore.rwl11) v(xcore.rwl12) v(xcore.rwl13) v(xcore.rwl14) v(xcore.rwl15)
