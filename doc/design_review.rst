@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading only. Each finding below is a case that
-fails the plan as first written, with the fix taken and the bench, run or test that covers it. Figures quoted
-here name the run that made them; a case whose cover is not built yet says so and stands in
-``signoff/pending``.
+The plan was reviewed twice before any circuit existed, by reading only, and the first landing once more by
+reading and by runs. Each finding below is a case that fails the design, with the fix taken and the bench, run
+or test that covers it. Figures quoted here are from the schematic netlists and name the run that made them
+(``signoff sim signoff/yarrow.toml BENCH --corner ...``); a case whose cover is not built yet says so and
+stands in ``signoff/pending``.
 
 First review
 ------------
@@ -30,8 +31,10 @@ First review
      - High
      - write_driver_x16 for the replica. The macro bench starts the replica in the state a drep = 0 write
        leaves, so calibration flips all 16 cells in both directions.
-     - ``benches/replica_write.sp``: 16 of 16 cells flip from the opposite state at tt and fs_cold (low line
-       97 mV and 37 mV). Macro bench, its calibration.
+     - ``signoff sim ... replica_write --corner tt,ss_cold,fs_cold``: 16 of 16 cells flip from the opposite
+       state in both directions at each corner; the driven low line reaches 97, 41 and 40 mV, the cells flip
+       0.13, 0.36 and 0.29 ns after the wordline's mid-point. The macro bench starts the replica in the
+       opposite state and its calibration writes it both ways (``signoff sim ... macro``).
    * - R3
      - The row's read foot carries the read current of every 1 in the word; a 0.2 to 0.5 V rise halves the
        swing of a word of ones.
@@ -45,14 +48,19 @@ First review
      - High
      - The wordline enables fall first; the precharge and the write drivers' release follow the dummy
        wordline's fall.
-     - ``benches/timer_order.sp`` at tt, ss_cold and fs_cold: precharge falls 0.57 to 1.09 ns after the read
-       wordline, write enable 0.97 to 1.75 ns after the write wordline.
+     - Macro bench, first write and first read of row 0 (``signoff sim ... macro --corner tt`` and
+       ``--corner ss_cold,fs_cold``): write enable falls 0.94, 1.69 and 1.48 ns after the write wordline and the precharge
+       turns on 0.58, 1.09 and 0.92 ns after the read wordline (tt, ss_cold, fs_cold); at 1.2 V, tt, 0 and 70 C 2.19 and
+       2.14 ns, and 1.46 and 1.40 ns. ``signoff sim ... timer_order --corner tt,ss_cold,fs_cold``: 0.97, 1.75
+       and 1.52 ns, and 0.57, 1.09 and 0.92 ns.
    * - R5
      - Latch kickback reaches the shared reference while another latch is still deciding, and differs between
        calibration (no row read) and use.
      - High
      - Each latch samples vref through its own switch that opens at sae.
-     - Margin bench (all 17 latches on vref, words 0xFFFF and 0x0000); macro bench reads both words.
+     - Margin bench: all 17 latch inputs on vref, column 0 read in words 0xFFFF and 0x8000 on one row
+       (``notes/margin_reduced_bench.md``). The macro bench no longer reads 0xFFFF and 0x0000 (its sequence
+       was cut to fit CI time).
    * - R6
      - V_hi sits above the top tap, so a search that clamps at 31 biases the code towards V_lo by up to 1 LSB.
      - High
@@ -63,13 +71,18 @@ First review
        timing.
      - High
      - Read stack 0.5/2 um per device; sae timed by a replica of the read stack from the dummy wordline.
-     - ``benches/timer_order.sp``: swing at sae 599 mV at tt, 576 mV at ss_cold, 462 mV at fs_cold.
+     - ``signoff sim ... timer_order --corner tt,ss_cold,fs_cold``: swing at sae 863, 775 and 645 mV. The
+       swing is now too large for the reference's range (F2 below).
    * - R8
      - A standard transmission gate passes no tap below about 0.92 V at 1.4 V, -40 C, and five in series
        settle too slowly.
      - High
      - PMOS-weighted tree with pfet_01v8_lvt switches whose wells follow the passed node.
-     - ``benches/tree_settle.sp``: see the open case below.
+     - ``signoff sim ... tree_settle --corner ss_cold,sf_cold``, to a quarter LSB after the code edge: 0 to 15
+       in 76 and 78 ns, 15 to 16 in 30 and 21 ns, 16 to 15 in 25 and 22 ns, 0 to 31 in 24 ns; no step of the
+       calibration exceeds 16 codes, and each is followed by a settling clock. The full-range fall 31 to 0
+       takes 150 and 180 ns, longer than a clock; no calibration step makes it
+       (``notes/ref_tree_low_taps.md``).
    * - R9
      - The timer acted on every clock edge, so in sleep with the clock running the core switched at 10 MHz.
      - Medium
@@ -79,7 +92,7 @@ First review
      - The planned sample counts and macro runs did not fit the CI time.
      - Medium
      - One transient a margin sample; a reduced array in the margin bench; run times recorded in the CI log.
-     - CI log, bench run times.
+     - CI log, bench run times (``python3 -m yarrow.runtimes``); F1 below.
 
 Second review
 -------------
@@ -121,3 +134,55 @@ Second review
      - A request is done only if ready = 1 and sleep = 0 at the edge. ready is low from the edge that samples
        sleep = 1 until three clocks after the edge that samples sleep = 0.
      - Icarus bench: requests at both edges of sleep.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix so far
+     - Shown by, or pending
+   * - F1
+     - Simulation time: a macro run took 59 to 67 minutes and 3.8 GB, a margin sample 18 minutes, the landed
+       CI 105 of its 120 minutes.
+     - Macro: the transient starts from initial conditions (the operating point alone took about 9 minutes,
+       ``notes/macro_operating_point.md``), the sequence is reset, calibration, checkerboard and inverse
+       (98 clocks), the quarter-period clock is gone from the bench, and device bypass is on with the time
+       steps unchanged (``notes/macro_bench_time.md``). Margin: a reduced circuit of about 930 devices with
+       the searches in one transient (``notes/margin_reduced_bench.md``). Standby and active from a defined
+       start.
+     - Run times: macro 29.7 min at tt, 29.5 min at ss_cold and 28.8 min at fs_cold (ngspice time, three runs at once; 41.4 min at tt before bypass, with five to seven runs at once). Margin 105 to 172 s a sample. Standby 4 to 5 minutes at ff_hot, active 9 to 11 minutes at tt, beside other runs. The whole CI run's time
+       is in its log. The macro still holds 3.8 GB a run against 3 GB: pending (``macro_memory``).
+   * - F2
+     - Calibration measures nothing: f1 = 0 through the zero check, f0 = 32, the code the fixed mid-point.
+     - Not yet mended.
+     - Margin bench prints cal_f1 and cal_f0: f1 is 0 at every cold corner and 0 or 1 at tt and ff_hot
+       (``notes/margin_calibration_clamps.md``). Pending (``calibration_range``).
+   * - F3
+     - Standby 13.14 uA at ff_hot; the periphery leaks about 90% of it.
+     - Not yet mended; the pending reason now names the periphery.
+     - ``signoff sim ... standby --corner ff_hot``: 12.21 uA, the same with the clock running, stopped low and stopped high (``notes/standby_periphery_leakage.md``). Pending (``yarrow:spec:standby_current``).
+   * - F4
+     - A read may flip the cell it reads, and no bench reads a row twice.
+     - Not yet built.
+     - Pending (``read_disturb``).
+   * - F5
+     - MIM capacitors stand for wires in the row decoder, on top of the core's plain ones.
+     - The margin bench's wires are plain capacitors with their arithmetic; the row decoder still has MIM.
+     - Pending (``wire_loads``).
+   * - F6
+     - Leaf schematics are grids joined by labels.
+     - Not yet redrawn.
+     - Pending (``schematic_wires``).
+   * - F7
+     - A script composed its own margin deck beside signoff.
+     - The script is gone; the margin bench is a signoff bench and one sample runs with ``signoff sim``.
+     - ``signoff/yarrow.toml``, bench margin.
+   * - F8
+     - The checkerboard cannot see two addresses on one row.
+     - Not yet built.
+     - Pending (``decoder_bench``).
