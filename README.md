@@ -30,25 +30,29 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet). The last column names the run that made
-the figure; `signoff/pending` gives the reason for every row that is not met yet.
+All figures are from the schematic netlists (nothing is drawn yet), with the logic co-simulated. The last
+column names the run that made the figure; CI's `signoff run` repeats every row at every corner of the row, and
+its log holds the verdict. `signoff/pending` gives the reason for every row and part that is not met or not
+built yet.
 
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| pattern_typical | 512 bits | not yet measured by a finished run | tt | to be judged by CI | `make sim` |
-| pattern | 512 bits | not yet measured by a finished run | all five | to be judged by CI | `signoff run` |
-| ready | at most 40 clocks | 26 clocks | ff_hot | met where measured | `signoff sim ... standby --corner ff_hot` (same calibration) |
-| read_access | at most 40 ns | not yet measured by a finished run | ss_cold, sf_cold, fs_cold | to be judged by CI | `signoff run` |
-| read_margin | at least 40 mV | 361 mV (one sample, seed 1) | tt | pending (16 samples too long for CI) | `make margin-sample` |
-| hold_snm | at least 200 mV | 411 mV worst of 250 samples | sf_cold, 1.4 V, 85 C | met | `signoff sim -j 3 signoff/yarrow.toml snm` |
-| standby_current | at most 3 uA | 13.14 uA | ff_hot | pending (missed) | `signoff sim signoff/yarrow.toml standby --corner ff_hot` |
-| supply_current | at most 100 uA | not yet measured by a valid run | tt | to be judged by CI | `signoff sim signoff/yarrow.toml active --corner tt` |
-| model_code, logic and flow rows | | not built yet | | pending | |
+| pattern_typical | 512 bits | 512 bits | tt | met | `signoff sim signoff/yarrow.toml macro --corner tt` |
+| pattern | 512 bits | 512 bits | tt, ss_cold, fs_cold | met where run | the same, and `--corner ss_cold,fs_cold` |
+| ready | at most 40 clocks | 26 clocks | tt, ss_cold, fs_cold | met where run | the macro runs above |
+| read_access | at most 40 ns | 7.68 ns, 6.06 ns | ss_cold, fs_cold | met where run | `signoff sim signoff/yarrow.toml macro --corner ss_cold,fs_cold` |
+| read_margin | at least 40 mV | 218 mV, worst of 12 samples | fs_cold (all five run) | met where run | `signoff sim signoff/yarrow.toml margin --corner C --samples 2` (tt 4) |
+| hold_snm | at least 200 mV | 411 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | `signoff sim -j 3 signoff/yarrow.toml snm` |
+| standby_current | at most 3 uA | 12.21 uA | ff_hot | pending (missed) | `signoff sim signoff/yarrow.toml standby --corner ff_hot` |
+| supply_current | at most 100 uA | 60.23 uA | tt | met | `signoff sim signoff/yarrow.toml active --corner tt` |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | `signoff sim signoff/yarrow.toml macro --corner tt` |
+| latch_offset (stretch) | at most 20 mV, 3 sigma | 60 mV (4 samples) | tt | missed | the margin runs above |
+| model, logic and flow rows | | not built yet | | pending | |
 
-Runs of an earlier, longer macro sequence (which also wrote a different word to every address, reset during a
-write and calibrated again) at tt, fs_cold and ff_hot printed no read mismatch; they ended before the
-sequencer's closing figures, so they give no bits_ok, and their worst read access was 3.75, 6.05 and 3.62 ns
-(`python3 -m yarrow.access` on their saved waveforms). The offset of column 0's latch in the margin sample was -1.36 mV.
+The calibration does not yet measure the read swing: it ends at code 16 or 17 in every run, because the read
+swing at the sense instant reaches below the reference's range (`notes/margin_calibration_clamps.md`); the
+reads still pass with 218 mV or more of margin. The design review's findings and the runs that show them are in
+`doc/design_review.rst`.
 
 ## Running it
 
@@ -57,7 +61,8 @@ SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE d_cosim, xschem, Verilator 
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
 pending list `signoff/pending`.
 
-Run the macro bench at the typical corner (about 30 to 40 minutes):
+Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (about 30 minutes
+with three runs at once, 3.8 GB each):
 
     make sim
 
@@ -66,7 +71,7 @@ Run the tests:
     python3 -m pytest -q tests
 
 `make check` builds everything, runs `signoff run` on each configuration in `signoff/` and then the tests,
-which is what `.ci/run` does on a clean clone.
+which is what `.ci/run` does on a clean clone. `make review` repeats the design review's runs.
 
 ## Layout of the repository
 
