@@ -43,7 +43,7 @@ module active_seq (
   logic        access_next;
   logic        gate_latched;
 
-  // The array starts as the 16-word LFSR fill (benches/active_start.sp, written by active_start.py from the
+  // The array starts as the 16-word LFSR fill (benches/active_start.sp, written by scripts/array_start.py from the
   // same LFSR). The operating point sees every output low; these values reach the core as the run starts, so
   // the ladder is on with the code set two clocks before the first access. The other core lines start as
   // yarrow_ctrl leaves them after a calibration.
