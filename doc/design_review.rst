@@ -49,10 +49,10 @@ First review
      - The wordline enables fall first; the precharge and the write drivers' release follow the dummy
        wordline's fall.
      - Macro bench, first write and first read of row 0 (``signoff sim ... macro --corner tt`` and
-       ``--corner ss_cold,fs_cold``): write enable falls 0.94, 1.69 and 1.48 ns after the write wordline and the precharge
-       turns on 0.58, 1.09 and 0.92 ns after the read wordline (tt, ss_cold, fs_cold); at 1.2 V, tt, 0 and 70 C 2.19 and
-       2.14 ns, and 1.46 and 1.40 ns. ``signoff sim ... timer_order --corner tt,ss_cold,fs_cold``: 0.97, 1.75
-       and 1.52 ns, and 0.57, 1.09 and 0.92 ns.
+       ``--corner ss_cold,fs_cold``): write enable falls 0.94, 1.69 and 1.48 ns after the write wordline,
+       and the precharge turns on 0.58, 1.09 and 0.92 ns after the read wordline (tt, ss_cold, fs_cold); at
+       1.2 V, tt, 0 and 70 C: 2.19 and 2.14 ns, and 1.46 and 1.40 ns. ``signoff sim ... timer_order --corner
+       tt,ss_cold,fs_cold``: 0.97, 1.75 and 1.52 ns, and 0.57, 1.09 and 0.92 ns.
    * - R5
      - Latch kickback reaches the shared reference while another latch is still deciding, and differs between
        calibration (no row read) and use.
