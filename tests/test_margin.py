@@ -139,6 +139,25 @@ def test_decisions_that_overlap_fail():
         margin.measure(*waveforms(trials=trials))
 
 
+def test_overlap_within_one_unit_gives_the_midpoint():
+    # a 1 at 23.39 mV above a 0 at 22.45 mV (seen in a tt sample): the threshold lies between them
+    trials = [(0.0, 10e-3, True), (0.0, 23.39e-3, True), (0.0, 22.45e-3, False), (0.0, 40e-3, False)] + \
+        [(0.0, 60e-3, False)] * (margin.OFFSET_READS - 4)
+    offset, spread = margin.latch_offset(trials, band=1.8 / 1024)
+    assert offset == pytest.approx(22.92e-3, abs=1e-6)
+    assert spread == pytest.approx(0.94e-3, abs=1e-6)
+    # the same inputs in the other order give the same answer
+    offset_reversed, _ = margin.latch_offset(list(reversed(trials)), band=1.8 / 1024)
+    assert offset_reversed == pytest.approx(offset)
+
+
+def test_overlap_wider_than_one_unit_fails():
+    trials = [(0.0, 10e-3, True), (0.0, 25e-3, True), (0.0, 22e-3, False), (0.0, 40e-3, False)] + \
+        [(0.0, 60e-3, False)] * (margin.OFFSET_READS - 4)
+    with pytest.raises(MeasurementError, match="by more than 1.76 mV"):
+        margin.latch_offset(trials, band=1.8 / 1024)
+
+
 def test_gate_on_at_the_sense_instant_fails():
     with pytest.raises(MeasurementError, match="still on"):
         margin.measure(*waveforms(gate_off=8e-9))

@@ -83,10 +83,14 @@ def read_levels(reads):
     return v_lo, v_hi, side, vref
 
 
-def latch_offset(trials):
+def latch_offset(trials, band):
     """The input (rbl - vref) where the latch's decision turns from 1 (rbl below its threshold) to 0: the
-    midpoint of the highest input decided 1 and the lowest decided 0, with their distance. Every input decided 1
-    must lie under every input decided 0."""
+    midpoint of the highest input decided 1 and the lowest decided 0, with their distance.
+
+    Near its threshold the latch's decision is not repeatable to better than its input noise and the charge left
+    by the previous read, so the highest 1 may lie above the lowest 0 by up to band (one unit of the bench's
+    offset source, the search's finest step); the threshold then lies between them and their distance is the
+    measurement's uncertainty. A wider inversion means a search that did not converge, and fails."""
     if len(trials) != OFFSET_READS:
         raise MeasurementError(f"expected {OFFSET_READS} offset reads, found {len(trials)}")
     ones = [difference for _, difference, one in trials if one]
@@ -96,16 +100,17 @@ def latch_offset(trials):
         raise MeasurementError(f"every offset read was decided {int(bool(ones))} ({min(found) * 1e3:.1f} to "
                                f"{max(found) * 1e3:.1f} mV): widen the search")
     highest_one, lowest_zero = max(ones), min(zeros)
-    if highest_one >= lowest_zero:
+    if highest_one - lowest_zero > band:
         raise MeasurementError(f"an input decided 1 ({highest_one * 1e3:.2f} mV) lies above one decided 0 "
-                               f"({lowest_zero * 1e3:.2f} mV)")
-    return (highest_one + lowest_zero) / 2, lowest_zero - highest_one
+                               f"({lowest_zero * 1e3:.2f} mV) by more than {band * 1e3:.2f} mV")
+    return (highest_one + lowest_zero) / 2, abs(lowest_zero - highest_one)
 
 
 def measure(time, waves):
     plain, gated = sense_reads(time, waves)
     v_lo, v_hi, side, vref = read_levels(plain)
-    offset, resolution = latch_offset(gated)
+    # one unit of the bench's offset source: VDD / 1024 (benches/margin.sp)
+    offset, resolution = latch_offset(gated, band=2 * half_supply(waves) / 1024)
     return {"margin_mv": (side - abs(offset)) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
             "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3}
 
