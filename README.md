@@ -30,26 +30,32 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), with the logic co-simulated. The last
-column names the run that made the figure; CI's `signoff run` repeats every row at every corner of the row, and
-its log holds the verdict. `signoff/pending` gives the reason for every row and part that is not met or not
-built yet.
+All figures are from the schematic netlists (nothing is drawn yet), with the logic co-simulated, from the
+first whole CI run on a clean clone (`.ci/run`, 2026-12-24, 83 minutes on 8 cores). That run ended in
+SIGNOFF FAIL: one of the 80 margin samples (tt, sample 12) gave no figure, because the measurement refused two
+offset-search decisions 0.94 mV out of order (`notes/margin_offset_inversion.md`). The measurement is mended
+and the run's 80 margin samples were read again with it; the sign-off run itself has not been repeated since.
+`signoff/pending` gives the reason for every row and part that is not met or not built yet.
 
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
-| pattern_typical | 512 bits | 512 bits | tt | met | `signoff sim signoff/yarrow.toml macro --corner tt` |
-| pattern | 512 bits | 512 bits | tt, ss_cold, fs_cold | met where run | the same, and `--corner ss_cold,fs_cold` |
-| ready | at most 40 clocks | 26 clocks | tt, ss_cold, fs_cold | met where run | the macro runs above |
-| read_access | at most 40 ns | 7.68 ns, 6.06 ns | ss_cold, fs_cold | met where run | `signoff sim signoff/yarrow.toml macro --corner ss_cold,fs_cold` |
-| read_margin | at least 40 mV | 218 mV, worst of 12 samples | fs_cold (all five run) | met where run | `signoff sim signoff/yarrow.toml margin --corner C --samples 2` (tt 4) |
-| hold_snm | at least 200 mV | 411 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | `signoff sim -j 3 signoff/yarrow.toml snm` |
-| standby_current | at most 3 uA | 12.21 uA | ff_hot | pending (missed) | `signoff sim signoff/yarrow.toml standby --corner ff_hot` |
-| supply_current | at most 100 uA | 60.23 uA | tt | met | `signoff sim signoff/yarrow.toml active --corner tt` |
-| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | `signoff sim signoff/yarrow.toml macro --corner tt` |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | 60 mV (4 samples) | tt | missed | the margin runs above |
+| pattern_typical | 512 bits | 512 bits | tt | met | CI run |
+| pattern | 512 bits | 512 bits | all five | met | CI run |
+| ready | at most 40 clocks | 26 clocks | all five | met | CI run |
+| read_access | at most 40 ns | 7.68 ns (6.06 ns the least) | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
+| read_margin | at least 40 mV | 218.2 mV, worst of 80 samples | fs_cold | met in the samples; sign-off to be repeated | CI run's samples, read again by `python3 -m yarrow.margin` |
+| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
+| standby_current | at most 3 uA | 12.21 uA | ff_hot | pending (missed) | CI run |
+| supply_current | at most 100 uA | 60.23 uA | tt | met | CI run |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | CI run |
+| latch_offset (stretch) | at most 20 mV, 3 sigma | 66.0 mV (ff_hot), 57.0 (fs_cold), 50.9 (tt), 26.7 (ss_cold), 21.3 (sf_cold) | all five | missed | CI run's samples, read again |
 | model, logic and flow rows | | not built yet | | pending | |
 
-The calibration does not yet measure the read swing: it ends at code 16 or 17 in every run, because the read
+Bench run times in that run (ngspice time, eight runs at once): macro 35 to 38 minutes at the five corners and
+30 to 33 minutes at the two 1.2 V points, 3.8 GB each; margin at most 3.6 minutes a sample; standby 4.4
+minutes; active 11.3 minutes; snm under a second a sample.
+
+The calibration does not yet measure the read swing: it ends at code 16 in every macro run, because the read
 swing at the sense instant reaches below the reference's range (`notes/margin_calibration_clamps.md`); the
 reads still pass with 218 mV or more of margin. The design review's findings and the runs that show them are in
 `doc/design_review.rst`.
