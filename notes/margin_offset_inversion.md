@@ -16,3 +16,7 @@ seen pair in both orders (22.92 mV, 0.94 mV) and an inversion of 3 mV, which mus
 read again with the mended script (python3 -m yarrow.margin on each run folder): sample 12 gives margin_mv
 359.9 and latch_offset_mv 22.9; the worst margin of the 80 is 218.2 mV at fs_cold (sample 1); the other 79
 figures are unchanged.
+
+With the mended script, `signoff sim -j 8 signoff/yarrow.toml margin --corner tt` (16 samples, the seeds of the
+CI run) met read_margin at 340.0 mV (sample 6) and printed 16 latch_offset values, 50.9 mV at 3 sigma about
+the mean.
