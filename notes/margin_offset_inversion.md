@@ -20,3 +20,5 @@ figures are unchanged.
 With the mended script, `signoff sim -j 8 signoff/yarrow.toml margin --corner tt` (16 samples, the seeds of the
 CI run) met read_margin at 340.0 mV (sample 6) and printed 16 latch_offset values, 50.9 mV at 3 sigma about
 the mean.
+The same at ss_cold, ff_hot, sf_cold and fs_cold (64 samples): read_margin met at 218.2 mV (fs_cold sample 1);
+latch_offset missed, 66.0 mV at 3 sigma at ff_hot.
