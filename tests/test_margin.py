@@ -97,21 +97,25 @@ def test_known_margin_and_offset():
     assert figures["v_lo_mv"] == pytest.approx(1200, abs=0.5)
     assert figures["v_hi_mv"] == pytest.approx(1740, abs=0.5)
     assert figures["vref_mv"] == pytest.approx(1450, abs=0.5)
-    assert figures["margin_mv"] == pytest.approx(250 - figures["latch_offset_mv"], abs=0.01)
+    # the margin takes the bounding input farther from 0: offset plus half the resolution
+    half = figures["offset_resolution_mv"] / 2
+    assert figures["margin_mv"] == pytest.approx(250 - figures["latch_offset_mv"] - half, abs=0.01)
     assert figures["margin_mv"] == pytest.approx(243, abs=UNIT * 1e3)
 
 
 def test_negative_offset_has_its_sign():
     figures = margin.measure(*waveforms(offset=-13e-3))
     assert figures["latch_offset_mv"] == pytest.approx(-13.0, abs=UNIT * 1e3)
-    assert figures["margin_mv"] == pytest.approx(250 + figures["latch_offset_mv"], abs=0.01)
+    half = figures["offset_resolution_mv"] / 2
+    assert figures["margin_mv"] == pytest.approx(250 + figures["latch_offset_mv"] - half, abs=0.01)
 
 
 @pytest.mark.parametrize("levels, side", [((1.20, 1.66), 210), ((1.26, 1.74), 190)])
 def test_worse_side_either_way(levels, side):
     # the zero side (V_hi 1.66 V) sets the margin in one case, the one side (V_lo 1.26 V) in the other
     figures = margin.measure(*waveforms(levels=levels, offset=2e-3))
-    assert figures["margin_mv"] == pytest.approx(side - figures["latch_offset_mv"], abs=0.01)
+    half = figures["offset_resolution_mv"] / 2
+    assert figures["margin_mv"] == pytest.approx(side - figures["latch_offset_mv"] - half, abs=0.01)
 
 
 def test_words_in_their_order():

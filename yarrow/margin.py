@@ -14,6 +14,8 @@ SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl")
 WORD_BITS = (1, 0)
 # reads of the one-hot word with the bench's gate on column 0's RBL: the sequencer's binary search
 OFFSET_READS = 7
+# the bench's offset source steps by VDD / OFFSET_STEPS (benches/margin.sp), the search's finest step
+OFFSET_STEPS = 1024
 # the latch's output is read this long after its sense instant (it holds until the next one)
 DECISION_DELAY = 30e-9
 # the gate's pulse and its sense instant lie within one access
@@ -109,9 +111,10 @@ def latch_offset(trials, band):
 def measure(time, waves):
     plain, gated = sense_reads(time, waves)
     v_lo, v_hi, side, vref = read_levels(plain)
-    # one unit of the bench's offset source: VDD / 1024 (benches/margin.sp)
-    offset, resolution = latch_offset(gated, band=2 * half_supply(waves) / 1024)
-    return {"margin_mv": (side - abs(offset)) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
+    offset, resolution = latch_offset(gated, band=float(np.median(waves["vdd"])) / OFFSET_STEPS)
+    # the threshold lies anywhere between the two inputs that bound it: the margin takes the end farther from 0
+    worst_offset = abs(offset) + resolution / 2
+    return {"margin_mv": (side - worst_offset) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
             "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3}
 
 
