@@ -22,3 +22,8 @@ CI run) met read_margin at 340.0 mV (sample 6) and printed 16 latch_offset value
 the mean.
 The same at ss_cold, ff_hot, sf_cold and fs_cold (64 samples): read_margin met at 218.2 mV (fs_cold sample 1);
 latch_offset missed, 66.0 mV at 3 sigma at ff_hot.
+
+Since then the margin no longer takes the midpoint alone: the threshold lies anywhere between the two inputs that
+bound it (the highest decided 1 and the lowest decided 0, in either order), so the margin subtracts the end
+farther from 0, |offset| plus half their distance. Read again this way, the 80 samples of the signoff sim runs
+above give a worst margin of 217.4 mV (fs_cold, sample 1); at tt 338.8 mV.
