@@ -64,12 +64,13 @@ xgdum_p vdd wl_dummy vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.121
 
 * row wires, once each: an array row and the dummy row cross 17 columns of 4.5 um plus 5 um to the driver,
 * about 80 um of metal 1 at 0.2 fF/um, 16 fF; wwl_rep runs along the replica column's 16 cells, 16 fF as in
-* yarrow_core; rwl_rep and rwlb_rep reach one cell, about 20 um, 4 fF
+* yarrow_core; rwl_rep and rwlb_rep carry 15 dummy cell loads and run across the 17 columns like an
+* array row, so that their edges match one: 16 fF each, as in yarrow_core
 cwire_rwl rwl vss 16f
 cwire_rwlb rwlb vss 16f
 cwire_wwl wwl vss 16f
 cwire_wl_dummy wl_dummy vss 16f
 cwire_wwl_rep wwl_rep vss 16f
-cwire_rwl_rep rwl_rep vss 4f
-cwire_rwlb_rep rwlb_rep vss 4f
+cwire_rwl_rep rwl_rep vss 16f
+cwire_rwlb_rep rwlb_rep vss 16f
 .ends margin_rows

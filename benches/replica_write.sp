@@ -19,18 +19,18 @@ rwen wen_src wen 1k
 vd d_src 0 pwl(0 0 5n 0 '5n+tr' {vdd} 105n {vdd} '105n+tr' 0)
 rd d_src d 1k
 
-* replica wordline: its driver and 25 fF of wire (MIM 3.55 x 3.55 um drawn 3.4)
+* replica wordline: its driver and 16 fF of wire, as in yarrow_core
 xdrv vdd 0 wlen_w rwl_idle rwlb_idle wwl_rep vdd 0 wl_driver
-xcwwl wwl_rep 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+cwwl wwl_rep 0 16f
 
-* driver and the lines, 25 fF of wire each
+* driver and the lines, 13 fF of wire each, as in replica_column
 xwd d wen wbl wblb vdd 0 write_driver_x16
-xcwbl wbl 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb wblb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+cwbl wbl 0 13f
+cwblb wblb 0 13f
 
 * 16 cells, read ports idle on a precharged RBL; cell 0 straight, 1 to 15 crossed
 xpc 0 rbl vdd rbl_precharge
-xcrbl rbl 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
+crbl rbl 0 13f
 xc0 wbl wblb wwl_rep rbl 0 vdd vdd 0 bitcell10t
 xc1 wblb wbl wwl_rep rbl 0 vdd vdd 0 bitcell10t
 xc2 wblb wbl wwl_rep rbl 0 vdd vdd 0 bitcell10t

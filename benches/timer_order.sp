@@ -59,95 +59,96 @@ xc15 wbl15 wblb15 wwl5 rbl15 rwl5 rwlb5 vdd 0 bitcell10t
 .ic v(xc8.q)={vdd} v(xc9.q)={vdd} v(xc10.q)={vdd} v(xc11.q)={vdd} v(xc12.q)={vdd} v(xc13.q)={vdd} v(xc14.q)={vdd} v(xc15.q)={vdd}
 .ic v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0 v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.qb)=0 v(xc15.qb)=0
 
-* columns: precharge, write driver, RBL 35 fF and WBL/WBLB 25 fF each (MIM, 2 fF/um2):
-* RBL 4.03 x 4.03 um, WBL 3.4 x 3.4 um, drawn sizes
+* columns: precharge, write driver and the wires of column (16 cells at 3.5 um plus 10 um to the
+* periphery, metal 2 at 0.2 fF/um: 13 fF on RBL, WBL and WBLB), plain capacitors
 xpc0 pchb rbl0 vdd rbl_precharge
 xwd0 d wen wbl0 wblb0 vdd 0 write_driver
-xcrbl0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl0 wbl0 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb0 wblb0 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl0 rbl0 0 13f
+cwbl0 wbl0 0 13f
+cwblb0 wblb0 0 13f
 xpc1 pchb rbl1 vdd rbl_precharge
 xwd1 d wen wbl1 wblb1 vdd 0 write_driver
-xcrbl1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl1 wbl1 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb1 wblb1 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl1 rbl1 0 13f
+cwbl1 wbl1 0 13f
+cwblb1 wblb1 0 13f
 xpc2 pchb rbl2 vdd rbl_precharge
 xwd2 d wen wbl2 wblb2 vdd 0 write_driver
-xcrbl2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl2 wbl2 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb2 wblb2 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl2 rbl2 0 13f
+cwbl2 wbl2 0 13f
+cwblb2 wblb2 0 13f
 xpc3 pchb rbl3 vdd rbl_precharge
 xwd3 d wen wbl3 wblb3 vdd 0 write_driver
-xcrbl3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl3 wbl3 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb3 wblb3 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl3 rbl3 0 13f
+cwbl3 wbl3 0 13f
+cwblb3 wblb3 0 13f
 xpc4 pchb rbl4 vdd rbl_precharge
 xwd4 d wen wbl4 wblb4 vdd 0 write_driver
-xcrbl4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl4 wbl4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb4 wblb4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl4 rbl4 0 13f
+cwbl4 wbl4 0 13f
+cwblb4 wblb4 0 13f
 xpc5 pchb rbl5 vdd rbl_precharge
 xwd5 d wen wbl5 wblb5 vdd 0 write_driver
-xcrbl5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl5 wbl5 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb5 wblb5 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl5 rbl5 0 13f
+cwbl5 wbl5 0 13f
+cwblb5 wblb5 0 13f
 xpc6 pchb rbl6 vdd rbl_precharge
 xwd6 d wen wbl6 wblb6 vdd 0 write_driver
-xcrbl6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl6 wbl6 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb6 wblb6 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl6 rbl6 0 13f
+cwbl6 wbl6 0 13f
+cwblb6 wblb6 0 13f
 xpc7 pchb rbl7 vdd rbl_precharge
 xwd7 d wen wbl7 wblb7 vdd 0 write_driver
-xcrbl7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl7 wbl7 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb7 wblb7 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl7 rbl7 0 13f
+cwbl7 wbl7 0 13f
+cwblb7 wblb7 0 13f
 xpc8 pchb rbl8 vdd rbl_precharge
 xwd8 d wen wbl8 wblb8 vdd 0 write_driver
-xcrbl8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl8 wbl8 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb8 wblb8 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl8 rbl8 0 13f
+cwbl8 wbl8 0 13f
+cwblb8 wblb8 0 13f
 xpc9 pchb rbl9 vdd rbl_precharge
 xwd9 d wen wbl9 wblb9 vdd 0 write_driver
-xcrbl9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl9 wbl9 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb9 wblb9 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl9 rbl9 0 13f
+cwbl9 wbl9 0 13f
+cwblb9 wblb9 0 13f
 xpc10 pchb rbl10 vdd rbl_precharge
 xwd10 d wen wbl10 wblb10 vdd 0 write_driver
-xcrbl10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl10 wbl10 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb10 wblb10 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl10 rbl10 0 13f
+cwbl10 wbl10 0 13f
+cwblb10 wblb10 0 13f
 xpc11 pchb rbl11 vdd rbl_precharge
 xwd11 d wen wbl11 wblb11 vdd 0 write_driver
-xcrbl11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl11 wbl11 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb11 wblb11 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl11 rbl11 0 13f
+cwbl11 wbl11 0 13f
+cwblb11 wblb11 0 13f
 xpc12 pchb rbl12 vdd rbl_precharge
 xwd12 d wen wbl12 wblb12 vdd 0 write_driver
-xcrbl12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl12 wbl12 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb12 wblb12 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl12 rbl12 0 13f
+cwbl12 wbl12 0 13f
+cwblb12 wblb12 0 13f
 xpc13 pchb rbl13 vdd rbl_precharge
 xwd13 d wen wbl13 wblb13 vdd 0 write_driver
-xcrbl13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl13 wbl13 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb13 wblb13 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl13 rbl13 0 13f
+cwbl13 wbl13 0 13f
+cwblb13 wblb13 0 13f
 xpc14 pchb rbl14 vdd rbl_precharge
 xwd14 d wen wbl14 wblb14 vdd 0 write_driver
-xcrbl14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl14 wbl14 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb14 wblb14 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl14 rbl14 0 13f
+cwbl14 wbl14 0 13f
+cwblb14 wblb14 0 13f
 xpc15 pchb rbl15 vdd rbl_precharge
 xwd15 d wen wbl15 wblb15 vdd 0 write_driver
-xcrbl15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-xcwbl15 wbl15 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcwblb15 wblb15 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crbl15 rbl15 0 13f
+cwbl15 wbl15 0 13f
+cwblb15 wblb15 0 13f
 * the replica column: its precharge and RBL
 xpcrep pchb rbl_rep vdd rbl_precharge
-xcrblrep rbl_rep 0 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-* sae: 17 latch inputs and their wire, estimated 50 fF; wen and pchb wires 25 fF each
-xcsae sae 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xcwen wen 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xcpchb pchb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+crblrep rbl_rep 0 13f
+* sae: no latch in this bench, so 17 latch inputs (about 2 fF each) and 16 fF of wire, 50 fF;
+* wen and pchb: their 16 drivers and precharges are here, so their wires alone, as in yarrow_core
+csae sae 0 50f
+cwen wen 0 16f
+cpchb pchb 0 16f
 
 .csparam vhalf={vdd/2}
 .csparam supply={vdd}

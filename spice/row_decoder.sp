@@ -123,56 +123,7 @@ xnsel15 p3 q3 sel15b vdd vss dec_nand2
 xisel15 sel15b sel15 vdd vss dec_inv
 xdrv15 sel15 enr_array enw_array rwl15 rwlb15 wwl15 vdd vss wl_driver
 
-* wordline wire loads, MIM at 2 fF/um2 with 0.15 um edge growth:
-* rwl and rwlb 50 fF each (5.0 x 5.0 um), wwl 25 fF for 60 um (3.55 x 3.55 um)
-xcrwl0 rwl0 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb0 rwlb0 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl0 wwl0 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl1 rwl1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb1 rwlb1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl1 wwl1 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl2 rwl2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb2 rwlb2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl2 wwl2 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl3 rwl3 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb3 rwlb3 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl3 wwl3 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl4 rwl4 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb4 rwlb4 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl4 wwl4 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl5 rwl5 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb5 rwlb5 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl5 wwl5 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl6 rwl6 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb6 rwlb6 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl6 wwl6 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl7 rwl7 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb7 rwlb7 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl7 wwl7 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl8 rwl8 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb8 rwlb8 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl8 wwl8 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl9 rwl9 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb9 rwlb9 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl9 wwl9 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl10 rwl10 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb10 rwlb10 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl10 wwl10 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl11 rwl11 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb11 rwlb11 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl11 wwl11 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl12 rwl12 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb12 rwlb12 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl12 wwl12 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl13 rwl13 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb13 rwlb13 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl13 wwl13 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl14 rwl14 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb14 rwlb14 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl14 wwl14 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcrwl15 rwl15 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb15 rwlb15 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl15 wwl15 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* the wordlines' wires are counted once, as plain capacitors in yarrow_core, the level that owns them
 
 * replica row: one read cell and 16 write cells outside; its read line gets the
 * gates of 15 more cells holding 1 (W0.5/L2 NMOS inverted, W0.42 PMOS) and the same wire,
@@ -180,9 +131,6 @@ xcwwl15 wwl15 vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xdrvrep vdd enr_rep enw_rep rwl_rep rwlb_rep wwl_rep vdd vss wl_driver
 xgrep_n vss rwl_rep vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 mult=15 m=15 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xgrep_p vdd rwl_rep vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=15 m=15 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xcrwl_rep rwl_rep vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrwlb_rep rwlb_rep vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcwwl_rep wwl_rep vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * dummy row: on for reads and writes, through the same number of gates as a row
 xdumr wlen_r wlen_r_b vdd vss dec_inv
@@ -209,5 +157,5 @@ xdrvdum vdd dummy_en vss wl_dummy dummy_rwlb dummy_wwl vdd vss wl_driver
 * its load: 16 cells holding 1, the heaviest read line, so it falls last
 xgdum_n vss wl_dummy vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 mult=16 m=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xgdum_p vdd wl_dummy vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 mult=16 m=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xcdum wl_dummy vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* its wire, as an array row's, is counted in yarrow_core
 .ends row_decoder

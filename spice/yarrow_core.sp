@@ -157,8 +157,11 @@ cwire_rwlb13 rwlb13 vss 16f
 cwire_rwlb14 rwlb14 vss 16f
 cwire_rwlb15 rwlb15 vss 16f
 cwire_wwl_rep wwl_rep vss 16f
-cwire_rwl_rep rwl_rep vss 4f
-cwire_rwlb_rep rwlb_rep vss 4f
+* the replica row and the dummy row run across the 17 columns like an array row, so that their
+* edges match one: the same 16 fF each
+cwire_rwl_rep rwl_rep vss 16f
+cwire_rwlb_rep rwlb_rep vss 16f
+cwire_wl_dummy wl_dummy vss 16f
 
 * wire estimates: control lines along 17 columns, vref along 17 latches and the tree
 cwire_pchb pchb vss 16f
