@@ -152,7 +152,7 @@ cpchb pchb 0 16f
 
 .csparam vhalf={vdd/2}
 .csparam supply={vdd}
-.save acc wlen_r wlen_w wl_dummy sae pchb wen rwl5 rwlb5 wwl5 rbl0 rbl15 wbl0 xc0.q xc15.q
+.save acc wlen_r wlen_w wl_dummy sae pchb wen xtim.sdel xtim.sdet xtim.sae_b rwl5 rwlb5 wwl5 rbl0 rbl15 wbl0 xc0.q xc15.q
 .control
 set num_threads=1
 tran 20p 200n
@@ -163,6 +163,10 @@ meas tran t_rwl_rise when v(rwl5)=$&vhalf rise=1
 meas tran t_dum_rise when v(wl_dummy)=$&vhalf rise=1
 meas tran t_sae_rise when v(sae)=$&vhalf rise=1
 meas tran rbl_at_sae find v(rbl0) when v(sae)=$&vhalf rise=1
+* the sense delay's parts: the replica stack's discharge, the detector, the sae gate and driver
+meas tran t_sdel_fall when v(xtim.sdel)=$&vhalf fall=1
+meas tran t_sdet_rise when v(xtim.sdet)=$&vhalf rise=1
+meas tran t_saeb_fall when v(xtim.sae_b)=$&vhalf fall=1
 meas tran rbl15_at_sae find v(rbl15) when v(sae)=$&vhalf rise=1
 meas tran t_rwl_fall when v(rwl5)=$&vhalf fall=1
 meas tran t_pchb_fall_r when v(pchb)=$&vhalf fall=1
@@ -185,6 +189,9 @@ let acc_to_rwl_ns = (t_rwl_rise - t_acc_r) * 1e9
 let acc_to_wwl_ns = (t_wwl_rise - t_acc_w) * 1e9
 let t_s_ns = (t_sae_rise - t_dum_rise) * 1e9
 let rwl_to_sae_ns = (t_sae_rise - t_rwl_rise) * 1e9
+let dummy_to_sdel_ns = (t_sdel_fall - t_dum_rise) * 1e9
+let sdel_to_sdet_ns = (t_sdet_rise - t_sdel_fall) * 1e9
+let sdet_to_sae_ns = (t_sae_rise - t_sdet_rise) * 1e9
 let swing_mv = ($&supply - rbl_at_sae) * 1e3
 let swing15_mv = ($&supply - rbl15_at_sae) * 1e3
 let rbl_margin_mv = (rbl_at_sae - $&supply * 34 / 64) * 1e3
@@ -198,5 +205,6 @@ let written = (q0_end lt $&vhalf) + (q15_end lt $&vhalf)
 print t_dec_ns t_dec_w_ns acc_to_rwl_ns acc_to_wwl_ns t_s_ns rwl_to_sae_ns swing_mv swing15_mv rbl_margin_mv
 print rwl_fall_to_dummy_fall_ns rwl_fall_to_pchb_fall_ns rwl_fall_to_sae_fall_ns wwl_fall_to_pchb_fall_ns wwl_fall_to_wen_fall_ns
 print wwl_rise_to_flip_ns written
+print dummy_to_sdel_ns sdel_to_sdet_ns sdet_to_sae_ns
 .endc
 .end

@@ -66,6 +66,17 @@ module yarrow_cosim (
     .qr       (qr)
   );
 
+  // the calibration's two search results, printed once as the first calibration ends: f1 (the replica's 1)
+  // is kept by the logic, f0 is the search result as ready is raised
+  reg reported;
+  initial reported = 1'b0;
+  always @(posedge clk)
+    if (!reported && !control.ready && control.ready_next) begin
+      reported <= 1'b1;
+      $display("cal_f1 = %0d", control.found_high);
+      $display("cal_f0 = %0d", control.found);
+    end
+
   // the sequencer's offset reads are replica reads; yarrow_ctrl is idle and ready meanwhile
   assign digital_out = {acc | offset_acc, a, rd | offset_reads, wr & ~offset_reads, rep | offset_reads,
                         d, drep, code, lad_en, ready};

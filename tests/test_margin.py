@@ -85,6 +85,14 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
         kick(time, waves, start)
         decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if one else 0
     waves["q"] = decision
+    # the read row's cells: column 0 holds its bit of each word, columns 1 to 14 the same, column 15 a 1 in
+    # both; each word is written 20 ns before its cycle; every read dips a stored 1 and lifts a stored 0
+    word_two = (first - len(levels) + 1) * PERIOD - 20e-9
+    stored = np.where(time < word_two, SUPPLY, 0.0)
+    waves["cell0"], waves["cells1to14"], waves["cell15"] = stored.copy(), stored.copy(), np.full(time.size, SUPPLY)
+    for name, dip in (("cell0", 0.30), ("cells1to14", 0.25), ("cell15", 0.20)):
+        reading = (waves["rwl"] > SUPPLY / 2) & (time % PERIOD > 3e-9) & (time % PERIOD < 5e-9)
+        waves[name][reading] += np.where(waves[name][reading] > SUPPLY / 2, -dip, dip / 2)
     return time, waves
 
 
@@ -101,6 +109,42 @@ def test_known_margin_and_offset():
     half = figures["offset_resolution_mv"] / 2
     assert figures["margin_mv"] == pytest.approx(250 - figures["latch_offset_mv"] - half, abs=0.01)
     assert figures["margin_mv"] == pytest.approx(243, abs=UNIT * 1e3)
+
+
+def test_read_disturb_known_levels():
+    print("margin: reads dip a stored 1 by 300, 250, 200 mV and lift a stored 0 by 150 and 125 mV")
+    figures = margin.measure(*waveforms())
+    assert figures["row_reads"] == 2 + margin.OFFSET_READS
+    assert figures["stored_one_min_mv"] == pytest.approx((SUPPLY - 0.30) * 1e3, abs=0.5)
+    assert figures["stored_zero_max_mv"] == pytest.approx(150, abs=0.5)
+
+
+@pytest.mark.parametrize("deeper", ["cell0", "cell15"])
+def test_read_disturb_worst_cell_either_way(deeper):
+    time, waves = waveforms()
+    reading = (waves["rwl"] > SUPPLY / 2) & (time % PERIOD > 3e-9) & (time % PERIOD < 5e-9) & (waves[deeper] > 1)
+    waves[deeper][reading] -= 0.4
+    print(f"margin: {deeper} dips 400 mV deeper than the others")
+    base = {"cell0": 0.30, "cell15": 0.20}[deeper]
+    assert margin.measure(time, waves)["stored_one_min_mv"] == pytest.approx((SUPPLY - base - 0.4) * 1e3, abs=0.5)
+
+
+@pytest.mark.parametrize("name, to", [("cell15", 0.0), ("cells1to14", SUPPLY)])
+def test_read_that_flips_its_cell_fails(name, to):
+    time, waves = waveforms()
+    last_read = margin.crossings(time, waves["rwl"], SUPPLY / 2, rising=True)[-1]
+    waves[name][time > last_read + 4e-9] = to
+    print(f"margin: {name} flips to {to} V during the last read")
+    with pytest.raises(MeasurementError, match="flipped"):
+        margin.measure(time, waves)
+
+
+def test_read_that_never_ends_fails():
+    time, waves = waveforms()
+    last_read = margin.crossings(time, waves["rwl"], SUPPLY / 2, rising=True)[-1]
+    waves["rwl"][time > last_read] = SUPPLY
+    with pytest.raises(MeasurementError, match="does not end"):
+        margin.measure(time, waves)
 
 
 def test_negative_offset_has_its_sign():

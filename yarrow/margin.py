@@ -9,7 +9,12 @@ from yarrow.access import crossings
 from yarrow.wrdata import MeasurementError, load
 
 # the columns of margin.dat, each after its own time column
-SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl")
+SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15")
+# the stored nodes of the read row's cells: column 0's, the group of columns 1 to 14, column 15's
+CELLS = ("cell0", "cells1to14", "cell15")
+# a cell's state is compared this long before the read wordline rises and this long after it falls
+BEFORE_READ = 1e-9
+AFTER_READ = 20e-9
 # column 0's bit in the two words that the sequencer writes and reads, in order: 0xFFFF, then 0x8000
 WORD_BITS = (1, 0)
 # reads of the one-hot word with the bench's gate on column 0's RBL: the sequencer's binary search
@@ -108,14 +113,47 @@ def latch_offset(trials, band):
     return (highest_one + lowest_zero) / 2, abs(lowest_zero - highest_one)
 
 
+def read_disturb(time, waves):
+    """(reads, lowest stored 1, highest stored 0) over every read of the row: each cell's stored node just before
+    the read wordline rises and after it has fallen must lie on the same side of VDD/2; a flip raises."""
+    half = half_supply(waves)
+    rises = crossings(time, waves["rwl"], half, rising=True)
+    falls = crossings(time, waves["rwl"], half, rising=False)
+    if rises.size == 0:
+        raise MeasurementError("the read row's wordline never rises")
+    lowest_one, highest_zero, flips = [], [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0 or later[0] + AFTER_READ > time[-1]:
+            raise MeasurementError(f"the read at {rise * 1e9:.1f} ns does not end within the run")
+        start, end = rise - BEFORE_READ, later[0] + AFTER_READ
+        inside = (time >= start) & (time <= end)
+        for name in CELLS:
+            before = np.interp(start, time, waves[name])
+            after = np.interp(end, time, waves[name])
+            if (before > half) != (after > half):
+                flips.append(f"{name} from {before:.3f} V to {after:.3f} V in the read at {rise * 1e9:.1f} ns")
+            if before > half:
+                lowest_one.append(float(waves[name][inside].min()))
+            else:
+                highest_zero.append(float(waves[name][inside].max()))
+    if flips:
+        raise MeasurementError("a read flipped the cell it read: " + "; ".join(flips))
+    if not lowest_one or not highest_zero:
+        raise MeasurementError("the reads saw no stored " + ("1" if not lowest_one else "0"))
+    return rises.size, min(lowest_one), max(highest_zero)
+
+
 def measure(time, waves):
     plain, gated = sense_reads(time, waves)
     v_lo, v_hi, side, vref = read_levels(plain)
     offset, resolution = latch_offset(gated, band=float(np.median(waves["vdd"])) / OFFSET_STEPS)
     # the threshold lies anywhere between the two inputs that bound it: the margin takes the end farther from 0
     worst_offset = abs(offset) + resolution / 2
+    reads, stored_one, stored_zero = read_disturb(time, waves)
     return {"margin_mv": (side - worst_offset) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
-            "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3}
+            "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3,
+            "row_reads": reads, "stored_one_min_mv": stored_one * 1e3, "stored_zero_max_mv": stored_zero * 1e3}
 
 
 def main(argv=None):
