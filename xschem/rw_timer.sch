@@ -435,10 +435,11 @@ C {lab_pin.sym} 380 740 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 420 710 0 1 {name=l202 lab=s1}
 C {lab_pin.sym} 420 740 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 420 770 0 1 {name=l204 lab=vss}
-T {t_s setting: MOS load on sdel, W 3 x L 1. Wider W = longer t_s = more RBL swing.
-W 1.75 gave 599, 576, 462 mV at tt, ss_cold, fs_cold on a 35 fF bitline alone. With the sampling
-latch in the whole core, W 3 puts the replica bitline at 0.96 V at sae at tt (calibration run).} 600 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MCS W=3 L=1 nf=1 mult=1
+T {t_s setting: MOS load on sdel, W 1.25 x L 1. Wider W = longer t_s = more RBL swing.
+With the keeper and the faster sae path: swing at the sense instant 624, 526, 617, 444 and 643 mV at tt,
+ss_cold, sf_cold, fs_cold and ff_hot (margin bench, schematic, no mismatch), inside the 400 to 656 mV window
+at 1.4 V (notes/sense_instant_tracking.md). Retune this one device after any change to the dummy row.} 600 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MCS W=1.25 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -446,8 +447,14 @@ C {lab_pin.sym} 680 600 0 0 {name=l205 lab=sdel}
 C {lab_pin.sym} 720 570 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 720 600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 720 630 0 1 {name=l208 lab=vss}
-T {detector: equal widths} 900 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPSDET W=1 L=0.15 nf=1 mult=1
+T {detector: PMOS W 2 over NMOS W 1 raises the trip point, and the sae gate (W 2) and driver (W 6 / 2, for
+17 latches and 16 fF) are sized up, so that less of the sense delay is gate delay, which grows with a slow
+PMOS while the read current grows with a fast NMOS (sf_cold against fs_cold)} 900 530 0 0 0.15 0.15 {}
+T {keeper: an always-on long PMOS (W 0.42 L 2) against the replica stack. A strong PMOS slows the
+discharge of sdel and lengthens t_s where the bitline's slew is smallest (fs), a weak one shortens it
+where the slew is largest (sf): the swing's spread between fs_cold and sf_cold falls from 1.52 to 1.43.
+It draws current only while wl_dummy is high.} 0 880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPSDET W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -463,7 +470,7 @@ C {lab_pin.sym} 880 740 0 0 {name=l213 lab=sdel}
 C {lab_pin.sym} 920 710 0 1 {name=l214 lab=sdet}
 C {lab_pin.sym} 920 740 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 920 770 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MPSAEA W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MPSAEA W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -471,7 +478,7 @@ C {lab_pin.sym} 1080 600 0 0 {name=l217 lab=rd}
 C {lab_pin.sym} 1120 570 0 1 {name=l218 lab=vdd}
 C {lab_pin.sym} 1120 600 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 1120 630 0 1 {name=l220 lab=sae_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MPSAEB W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MPSAEB W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -479,7 +486,7 @@ C {lab_pin.sym} 1280 600 0 0 {name=l221 lab=sdet}
 C {lab_pin.sym} 1320 570 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 1320 600 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 1320 630 0 1 {name=l224 lab=sae_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MNSAEA W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MNSAEA W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -487,7 +494,7 @@ C {lab_pin.sym} 1080 740 0 0 {name=l225 lab=rd}
 C {lab_pin.sym} 1120 710 0 1 {name=l226 lab=sae_b}
 C {lab_pin.sym} 1120 740 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1120 770 0 1 {name=l228 lab=saemid}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 740 0 0 {name=MNSAEB W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 740 0 0 {name=MNSAEB W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -495,7 +502,7 @@ C {lab_pin.sym} 1280 740 0 0 {name=l229 lab=sdet}
 C {lab_pin.sym} 1320 710 0 1 {name=l230 lab=saemid}
 C {lab_pin.sym} 1320 740 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1320 770 0 1 {name=l232 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPSAE W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPSAE W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -503,7 +510,7 @@ C {lab_pin.sym} 1480 600 0 0 {name=l233 lab=sae_b}
 C {lab_pin.sym} 1520 570 0 1 {name=l234 lab=vdd}
 C {lab_pin.sym} 1520 600 0 1 {name=l235 lab=vdd}
 C {lab_pin.sym} 1520 630 0 1 {name=l236 lab=sae}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 740 0 0 {name=MNSAE W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 740 0 0 {name=MNSAE W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -511,3 +518,11 @@ C {lab_pin.sym} 1480 740 0 0 {name=l237 lab=sae_b}
 C {lab_pin.sym} 1520 710 0 1 {name=l238 lab=sae}
 C {lab_pin.sym} 1520 740 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 1520 770 0 1 {name=l240 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPK W=0.42 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 800 0 0 {name=lk1 lab=vss}
+C {lab_pin.sym} 220 770 0 1 {name=lk2 lab=vdd}
+C {lab_pin.sym} 220 800 0 1 {name=lk3 lab=vdd}
+C {lab_pin.sym} 220 830 0 1 {name=lk4 lab=sdel}
