@@ -10,16 +10,21 @@ ven ens 0 {vdd}
 ren ens en 1k
 xstring en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ref_string
 
-* code bits from logic: 1 k source, 0.5 ns edges; codes 0 31 0 15 16 15, 200 ns each
-vb0 bs0 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd})
+* code bits from logic: 1 k source, 0.5 ns edges; codes 0 31 0 15 16 15 0 16 31 16, 200 ns each
+vb0 bs0 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd}
++ 1020n {vdd} 1020.5n {0} 1420n {0} 1420.5n {vdd} 1620n {vdd} 1620.5n {0})
 rb0 bs0 b0 1k
-vb1 bs1 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd})
+vb1 bs1 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd}
++ 1020n {vdd} 1020.5n {0} 1420n {0} 1420.5n {vdd} 1620n {vdd} 1620.5n {0})
 rb1 bs1 b1 1k
-vb2 bs2 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd})
+vb2 bs2 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd}
++ 1020n {vdd} 1020.5n {0} 1420n {0} 1420.5n {vdd} 1620n {vdd} 1620.5n {0})
 rb2 bs2 b2 1k
-vb3 bs3 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd})
+vb3 bs3 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {vdd} 620n {vdd} 620.5n {0} 820n {0} 820.5n {vdd}
++ 1020n {vdd} 1020.5n {0} 1420n {0} 1420.5n {vdd} 1620n {vdd} 1620.5n {0})
 rb3 bs3 b3 1k
-vb4 bs4 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {0} 620n {0} 620.5n {vdd} 820n {vdd} 820.5n {0})
+vb4 bs4 0 pwl(0 0 20n {0} 20.5n {vdd} 220n {vdd} 220.5n {0} 420n {0} 420.5n {0} 620n {0} 620.5n {vdd} 820n {vdd} 820.5n {0}
++ 1220n {0} 1220.5n {vdd})
 rb4 bs4 b4 1k
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 b0 b1 b2 b3 b4 vref vdd 0 ref_tree
 
@@ -71,7 +76,7 @@ xb16 q16 0 0 vdd vdd qb16 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(vdd) v(vref) v(t0) v(t15) v(t16) v(t31)
-tran 0.1n 1020n
+tran 0.1n 1820n
 let lsb = v(vdd)[0]/64
 
 * settling to a quarter LSB after each step, from the code edge
@@ -111,7 +116,23 @@ meas tran ee4 find e4 at=1019n
 meas tran tq4 when e4=0.25 cross=last from=820n to=1019n
 let settle_down_16_15_ns = tq4 gt 0 ? (tq4 - 820e-9)*1e9 : (ee4 gt 0.25 ? 1000 : 0)
 
+* up 0 16: the largest rising step of calibration (the f0 search starts at 16 after a zero check)
+meas tran fin5 find v(t16) at=1419n
+let e5 = abs(v(vref) - fin5)/lsb
+let tq5 = -1
+meas tran ee5 find e5 at=1419n
+meas tran tq5 when e5=0.25 cross=last from=1220n to=1419n
+let settle_up_0_16_ns = tq5 gt 0 ? (tq5 - 1220e-9)*1e9 : (ee5 gt 0.25 ? 1000 : 0)
+* down 31 16: the largest falling step of calibration (the f0 search's last trial to the final code)
+meas tran fin6 find v(t16) at=1819n
+let e6 = abs(v(vref) - fin6)/lsb
+let tq6 = -1
+meas tran ee6 find e6 at=1819n
+meas tran tq6 when e6=0.25 cross=last from=1620n to=1819n
+let settle_down_31_16_ns = tq6 gt 0 ? (tq6 - 1620e-9)*1e9 : (ee6 gt 0.25 ? 1000 : 0)
+
 * a step that never reaches the band prints 1000
 print settle_up_0_31_ns settle_down_31_0_ns settle_up_0_15_ns settle_up_15_16_ns settle_down_16_15_ns
+print settle_up_0_16_ns settle_down_31_16_ns
 .endc
 .end

@@ -78,10 +78,13 @@ First review
        settle too slowly.
      - High
      - PMOS-weighted tree with pfet_01v8_lvt switches whose wells follow the passed node.
-     - ``signoff sim ... tree_settle --corner ss_cold,sf_cold``, to a quarter LSB after the code edge: 0 to 15
-       in 76 and 78 ns, 15 to 16 in 30 and 21 ns, 16 to 15 in 25 and 22 ns, 0 to 31 in 24 ns; no step of the
-       calibration exceeds 16 codes, and each is followed by a settling clock. The full-range fall 31 to 0
-       takes 150 and 180 ns, longer than a clock; no calibration step makes it
+     - ``signoff sim ... tree_settle --corner ss_cold,sf_cold``, to a quarter LSB after the code edge: the
+       largest rising step that calibration makes, 0 to 16 (the f0 search starting after a zero check), in
+       74.6 and 76.4 ns; the largest falling one, 31 to 16 (the f0 search's last trial to the final code), in
+       66.5 and 67.9 ns; 0 to 15 in 76 and 78 ns, 15 to 16 in 30 and 21 ns, 16 to 15 in 25 and 22 ns, 0 to 31
+       in 24 ns. Every code change is followed by a whole clock before the read that uses it, so the slot
+       is 100 ns plus the clock edge to sae (about 11 ns at ss_cold: acc to rwl 7.1 ns, rwl to sae 3.4 ns,
+       timer_order). The full-range fall 31 to 0 takes 150 and 180 ns; no calibration step makes it
        (``notes/ref_tree_low_taps.md``).
    * - R9
      - The timer acted on every clock edge, so in sleep with the clock running the core switched at 10 MHz.
@@ -162,30 +165,52 @@ Review of the first landing
        (``macro_memory``).
    * - F2
      - Calibration measures nothing: f1 = 0 through the zero check, f0 = 32, the code the fixed mid-point.
-     - Not yet mended.
-     - Margin bench prints cal_f1 and cal_f0: f1 is 0 at every cold corner and 0 or 1 at tt and ff_hot
-       (``notes/margin_calibration_clamps.md``). Pending (``calibration_range``).
+     - The sense delay tracks the read current: a smaller t_s load (W 1.25), an always-on long PMOS keeper on
+       the replica stack (stronger where the bitline slews slowest), a higher detector trip and a faster sae
+       path, so less of the delay is PMOS gate delay (``notes/sense_instant_tracking.md``). The macro bench
+       prints cal_f1 and cal_f0.
+     - ``signoff sim ... margin --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0`` (schematic): swing
+       624, 526, 643, 617 and 444 mV, V_lo inside the range at every corner (783 mV at sf_cold against
+       744), cal_f1 9, 8, 8, 6 and 10, cal_f0 32. The macro's cal_f1 and cal_f0 at every corner are in the
+       CI log.
    * - F3
      - Standby 13.14 uA at ff_hot; the periphery leaks about 90% of it.
      - Not yet mended; the pending reason now names the periphery.
      - ``signoff sim ... standby --corner ff_hot``: 12.21 uA, the same with the clock running, stopped low and stopped high (``notes/standby_periphery_leakage.md``). Pending (``yarrow:spec:standby_current``).
    * - F4
      - A read may flip the cell it reads, and no bench reads a row twice.
-     - Not yet built.
-     - Pending (``read_disturb``).
+     - The margin bench reads its row nine times a sample (two words, seven offset reads) and saves the stored
+       node of the read row's cells in column 0, column 15 and the group of columns 1 to 14; yarrow.margin
+       fails the bench when a read leaves a cell on the other side of VDD/2, and prints the lowest stored 1
+       and highest stored 0 seen during a read (tests in ``tests/test_margin.py``). Only columns 0 and 15
+       carry a mismatch draw of their own; the group shares one.
+     - read_margin's 16 samples at every corner in CI. Without mismatch (``signoff sim ... margin --samples
+       0``): a stored 1 dips to 1039 mV at ss_cold, 991 mV at sf_cold and 1067 mV at fs_cold (1.4 V), 1241 mV
+       at tt; no flip.
    * - F5
      - MIM capacitors stand for wires in the row decoder, on top of the core's plain ones.
-     - The margin bench's wires are plain capacitors with their arithmetic; the row decoder still has MIM.
-     - Pending (``wire_loads``).
+     - The decoder's 52 MIM wordline loads are gone; each row's rwl, rwlb and wwl, the replica row's and the
+       dummy row's carry one 16 fF plain capacitor in yarrow_core (17 columns of 4.5 um of metal 1 at 0.2
+       fF/um), so the replica and dummy rows keep matching an array row. The margin, timer_order and
+       replica_write benches take the same figures. MIM capacitors remain only as the sense latch's sample
+       and coupling capacitors, which are circuit devices.
+     - Netlists: ``spice/row_decoder.sp``, ``spice/yarrow_core.sp``.
    * - F6
      - Leaf schematics are grids joined by labels.
-     - Not yet redrawn.
-     - Pending (``schematic_wires``).
+     - bitcell10t, sense_latch, rbl_precharge and write_driver redrawn with wires (netgen: the circuits match
+       uniquely against the earlier netlists); ref_string and ref_tree are written by
+       ``scripts/gen_ref_string.py`` and ``scripts/gen_ref_tree.py`` and say so, checked by
+       ``tests/test_ref_schematics.py``. Inner nets that benches probe keep a name label on their wire.
+     - Reading the schematics. rw_timer, dec_nand2, dec_inv and write_driver_x16 are still label grids.
    * - F7
      - A script composed its own margin deck beside signoff.
      - The script is gone; the margin bench is a signoff bench and one sample runs with ``signoff sim``.
      - ``signoff/yarrow.toml``, bench margin.
    * - F8
      - The checkerboard cannot see two addresses on one row.
-     - Not yet built.
-     - Pending (``decoder_bench``).
+     - ``benches/decoder.sp``: the row decoder with the real timer, each row loaded by its 16 cells and its
+       wires; for each of the 16 addresses a read and a write strobe; the run is voided when any other row
+       moves. CI runs it at every corner.
+     - ``signoff sim ... decoder`` at tt, ss_cold, ff_hot, sf_cold and fs_cold: wrong_rows 0, the worst still
+       line 13.4 mV, acc to rwl at most 7.27 ns (sf_cold). A copy with row 5's driver on row 4's select
+       gave wrong_rows 4 and signoff's exit code 1.
