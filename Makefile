@@ -115,3 +115,30 @@ test:
 check: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
+
+# --- the crossings: corners that no row of the specification names, once outside CI ---
+# Every bench runs at every crossing even when one fails; the results, failures too, are recorded by hand in
+# doc/crossings.rst. The macro runs need about 3.8 GB each.
+CROSSINGS := ff_hot_1v4,fs_hot_1v4,ss_cold_res_low,ff_cold_res_high
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	status=0; \
+	signoff sim -j 4 sweeps/crossings.toml margin snm decoder standby --corner $(CROSSINGS) \
+	  --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff sim -j 4 sweeps/crossings.toml macro --corner $(CROSSINGS) \
+	  --out $(BUILD)/crossings/macro 2>&1 | tee $(BUILD)/crossings/macro.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	exit $$status
+
+# --- margin with the code found at one end of the supply and temperature ranges and read at the other ---
+# (second review, S1): the margin bench at both ends, then yarrow.cross_margin both ways; recorded in
+# doc/crossings.rst
+S1_RUNS := $(BUILD)/s1/spec/margin
+.PHONY: cross-margin
+cross-margin: all
+	signoff sim -j 4 signoff/yarrow.toml margin --corner tt,fs_cold --samples 0 --at vdd=1.4,1.8 \
+	  --at temp=-40,85 --out $(BUILD)/s1
+	@for corner in tt fs_cold; do for pair in "-40.0 1.4 85.0 1.8" "85.0 1.8 -40.0 1.4" "-40.0 1.8 85.0 1.4" "85.0 1.4 -40.0 1.8"; do \
+	  set -- $$pair; found=$(S1_RUNS)/$${corner}_temp_$$1_vdd_$$2; read=$(S1_RUNS)/$${corner}_temp_$$3_vdd_$$4; \
+	  echo "$$corner: code found at $$2 V, $$1 C, read at $$4 V, $$3 C"; python3 -m yarrow.cross_margin $$found $$read || exit 1; \
+	done; done
