@@ -115,3 +115,25 @@ test:
 check: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	$(MAKE) test
+
+# --- sense core layout: layout/sense_core.tcl draws the four cells into build/layout/CELL.gds ---
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ref_string ref_tree rbl_precharge sense_latch
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+.PHONY: layout layout-plots
+
+all: layout
+
+# Magic exits 0 even when a Tcl command fails, so every GDS is checked
+$(LAYOUT_GDS) &: layout/sense_core.tcl
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@grep -q '^sense core layout written' $(BUILD)/layout/magic.log || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "no $$f"; exit 1; }; done
+
+layout: $(LAYOUT_GDS)
+
+# the committed plots of the drawn cells
+layout-plots: $(LAYOUT_GDS)
+	@for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$$c.gds doc/layout_$$c.png 1200 || exit 1; done

@@ -385,7 +385,11 @@ proc track_class {net} { return $net }
 # halves laid A B B A, so that each device's centroid is the pair's centre. The sampling PMOS have wells of
 # their own, tied to the sampled node as in the schematic. The capacitors stand above the channel.
 reset_cell sense_latch
-set items [list {TA tap n vdd} \
+# Left to right: the PMOS sharing the supply's well (timing, the SR latch, then the StrongARM's loads); the
+# sampling PMOS in wells of their own; the StrongARM's NMOS and the sampling NMOS; the timing and SR NMOS.
+# The StrongARM's own nets stay short, and each pair's nets are drawn alike.
+set items [list \
+    {TA tap n vdd} \
     [list MPE mos $P 0.84 0.15 {saeb sae vdd vdd}] \
     [list MPSA mos $P 1.68 0.15 {son1 sae vdd vdd}] \
     [list MPSB mos $P 1.68 0.15 {son tld son1 vdd}] \
@@ -397,63 +401,65 @@ set items [list {TA tap n vdd} \
     [list MPL mos $P 0.84 0.15 {tlb tl vdd vdd}] \
     [list MPM mos $P 0.84 0.15 {tld tlb vdd vdd}] \
     {TC tap n vdd} \
-    [list MR1 mos $P 0.42 0.15 {outa tl vdd vdd}] \
-    [list MR3 mos $P 0.42 0.15 {x tl vdd vdd}] \
-    [list MPA_1 mos $P 1.0 0.15 {outa outb vdd vdd}] \
-    [list MPB_1 mos $P 1.0 0.15 {outb outa vdd vdd}] \
-    [list MPB_2 mos $P 1.0 0.15 {outb outa vdd vdd}] \
-    [list MPA_2 mos $P 1.0 0.15 {outa outb vdd vdd}] \
-    [list MR4 mos $P 0.42 0.15 {y tl vdd vdd}] \
-    [list MR2 mos $P 0.42 0.15 {outb tl vdd vdd}] \
-    {TD tap n vdd} \
-    [list MPIA mos $P 0.42 0.15 {r outa vdd vdd}] \
-    [list MPIB mos $P 0.42 0.15 {set outb vdd vdd}] \
     [list MPQ1 mos $P 1.68 0.15 {q1 r vdd vdd}] \
     [list MPQ2 mos $P 1.68 0.15 {q qb q1 vdd}] \
     [list MPB1 mos $P 0.84 0.15 {qb1 set vdd vdd}] \
     [list MPB2 mos $P 0.84 0.15 {qb q qb1 vdd}] \
+    {TD tap n vdd} \
+    [list MPIA mos $P 0.42 0.15 {r outa vdd vdd}] \
+    [list MR4 mos $P 0.42 0.15 {y tl vdd vdd}] \
+    [list MR1 mos $P 0.42 0.15 {outa tl vdd vdd}] \
+    [list MPA_1 mos $P 1.0 0.15 {outa outb vdd vdd}] \
+    [list MPB_1 mos $P 1.0 0.15 {outb outa vdd vdd}] \
+    [list MPB_2 mos $P 1.0 0.15 {outb outa vdd vdd}] \
+    [list MPA_2 mos $P 1.0 0.15 {outa outb vdd vdd}] \
+    [list MR2 mos $P 0.42 0.15 {outb tl vdd vdd}] \
+    [list MR3 mos $P 0.42 0.15 {x tl vdd vdd}] \
+    [list MPIB mos $P 0.42 0.15 {set outb vdd vdd}] \
     {TE tap n vdd} {gap 1.6} \
     [list MSPP mos $PL 0.84 0.35 {vp sonb inp vp} 1] {gap 1.0} \
     [list MSPN mos $PL 0.84 0.35 {vn sonb inn vn} 1] {gap 0.5} \
     {TF tap p vss} \
+    [list MNIA mos $N 1.0 0.15 {r outa vss vss}] \
+    [list MLA_1 mos $N 1.5 0.5 {outa outb x vss}] \
+    [list MLB_1 mos $N 1.5 0.5 {outb outa y vss}] \
+    [list MLB_2 mos $N 1.5 0.5 {outb outa y vss}] \
+    [list MLA_2 mos $N 1.5 0.5 {outa outb x vss}] \
+    [list MNIB mos $N 1.0 0.15 {set outb vss vss}] \
+    {TG tap p vss} \
     [list MSNP mos $N 0.84 0.15 {inp son vp vss}] \
+    [list MIP_1 mos $N 1.8 0.5 {x vp cs vss}] \
+    [list MIN_1 mos $N 1.8 0.5 {y vn cs vss}] \
+    [list MIN_2 mos $N 1.8 0.5 {y vn cs vss}] \
+    [list MIP_2 mos $N 1.8 0.5 {x vp cs vss}] \
     [list MSNN mos $N 0.84 0.15 {inn son vn vss}] \
+    [list MT mos $N 1.0 0.5 {cs tl vss vss}] \
+    {TH tap p vss} \
     [list MNE mos $N 0.42 0.15 {saeb sae vss vss}] \
     [list MNSA mos $N 0.42 0.15 {son sae vss vss}] \
     [list MNSB mos $N 0.42 0.15 {son tld vss vss}] \
     [list MNS mos $N 0.42 0.15 {sonb son vss vss}] \
     [list MND mos $N 0.42 0.15 {sond sonb vss vss}] \
-    {TG tap p vss} \
+    {TI tap p vss} \
     [list MNTA mos $N 1.0 0.15 {tl saeb vss vss}] \
     [list MNTB mos $N 1.0 0.15 {tl sond vss vss}] \
     [list MNL mos $N 0.42 0.15 {tlb tl vss vss}] \
     [list MNM mos $N 0.42 0.15 {tld tlb vss vss}] \
-    [list MT mos $N 1.0 0.5 {cs tl vss vss}] \
-    {TH tap p vss} \
-    [list MIP_1 mos $N 1.8 0.5 {x vp cs vss}] \
-    [list MIN_1 mos $N 1.8 0.5 {y vn cs vss}] \
-    [list MIN_2 mos $N 1.8 0.5 {y vn cs vss}] \
-    [list MIP_2 mos $N 1.8 0.5 {x vp cs vss}] \
-    {TI tap p vss} \
-    [list MLA_1 mos $N 1.5 0.5 {outa outb x vss}] \
-    [list MLB_1 mos $N 1.5 0.5 {outb outa y vss}] \
-    [list MLB_2 mos $N 1.5 0.5 {outb outa y vss}] \
-    [list MLA_2 mos $N 1.5 0.5 {outa outb x vss}] \
     {TJ tap p vss} \
-    [list MNIA mos $N 1.0 0.15 {r outa vss vss}] \
-    [list MNIB mos $N 1.0 0.15 {set outb vss vss}] \
     [list MNQ1 mos $N 0.84 0.15 {q r vss vss}] \
     [list MNQ2 mos $N 0.84 0.15 {q qb vss vss}] \
     [list MNB1 mos $N 0.42 0.15 {qb set vss vss}] \
     [list MNB2 mos $N 0.42 0.15 {qb q vss vss}] \
     {TK tap p vss}]
-set_tracks 2.8 0.7 {son1 tl1 q1 qb1 saeb sae son sonb sond tld tlb inp inn cs x y outa outb r set q qb vdd \
-    tl vss vp vn}
+# Each pair's two nets on neighbouring tracks, each pair between like neighbours (the one-piece local nets
+# son1, tl1 leave their tracks nearly empty); the StrongARM's nets lowest, the timing nets above them.
+set_tracks 2.8 0.9 {vdd inp q r outa outb set qb inn vss x y son1 vp vn tl1 cs q1 qb1 \
+    saeb sae son sonb sond tld tlb tl}
 row $items
 well TA TE $items
-# capacitors, top plate first: CP vp-vss, CCP vp-tl, CCN vn-tl, CN vn-vss, centred on the sampling switches
-set ymim [expr {[track_y vn] + 3.0}]
-set xc [expr {($pos(MSPP) + $pos(MSPN)) / 2}]
+# capacitors, top plate first: CP vp-vss, CCP vp-tl, CCN vn-tl, CN vn-vss, centred on the input pair
+set ymim [expr {[track_y tl] + 3.0}]
+set xc [expr {($pos(MIN_1) + $pos(MIN_2)) / 2}]
 foreach {cname w top bot dx} {CP 2.1 vp vss -8.0 CCP 1.0 vp tl -3.0 CCN 1.0 vn tl 3.0 CN 2.1 vn vss 8.0} {
     lassign [device sky130_fd_pr__cap_mim_m3_1 w $w l $w wmin 1 lmin 1] cname_gen cgeo
     set x [expr {round(($xc + $dx) * 200.0) / 200.0}]
