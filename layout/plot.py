@@ -1,6 +1,8 @@
 """Plot a drawn cell's GDS to a small PNG with the kit's KLayout layer colours.
 
     python3 layout/plot.py build/layout/CELL.gds doc/layout_CELL.png [width_px]
+
+The image is at most width_px wide (default 1200) and at most 40 pixels a micrometre.
 """
 import os
 import sys
@@ -27,6 +29,7 @@ def plot(gds, png, width=1200):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
+    width = min(width, max(300, int(40 * box.width())))
     height = max(200, int(width * box.height() / box.width()))
     view.save_image(png, width, min(height, 2 * width))
 
