@@ -6,7 +6,6 @@
 .include ../build/xschem/rbl_precharge.spice
 .include ../build/xschem/sense_latch.spice
 .param vdd=1.8
-.temp 27
 .option num_threads=1
 
 * Timing, at the macro's 10 MHz: a code is set at 20 ns + 220 ns k (k = 0, 1, 2), and 20 ns later the first of

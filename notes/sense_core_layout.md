@@ -57,7 +57,7 @@ wiring that is regular and easy to keep symmetric.
   precharge 1 and 3, latch 49 and 6.
 - benches/sense_core.sp (bench sense_core of signoff/sense_core.toml) on the extracted cells, no mismatch:
   `signoff sim signoff/sense_core.toml sense_core --corner tt --samples 0` gave 0 wrong decisions of 6,
-  decision time at most 3.3 ns; at ss_cold 0 wrong, at most 7.8 ns. The whole row (five corners, 16
+  decision time at most 3.3 ns; at ss_cold (-40 C) 0 wrong, at most 8.5 ns; at sf_cold 0 wrong, at most 6.6 ns. The whole row (five corners, 16
   samples each) is judged by `signoff run signoff/sense_core.toml`.
 - The layout fault tests/faults/string_dummy_open.patch (the vdd-end dummy left without its strap) fails
   lvs:ref_string: 34 res_high_po in the layout against 33, one net more.

@@ -13,9 +13,9 @@ Fix: the two nets of each pair (outa/outb, x/y, vp/vn) on neighbouring tracks, e
 neighbours (r and set, vss and an almost empty one-piece track, two almost empty ones), the StrongARM's
 nets on the lowest tracks; the loads and reset PMOS placed so that each pair's spans match; the sampling
 switches next to the input pair; the track pitch 0.9 um. Extracted: outa 21.8 fF, outb 22.2 fF, x 16.3 fF,
-y 16.5 fF, vp 20.4 fF, vn 20.5 fF; all six decisions right at tt and at ss_cold (signoff sim
+y 16.5 fF, vp 20.4 fF, vn 20.5 fF; all six decisions right at tt and at ss_cold, -40 C (signoff sim
 signoff/sense_core.toml sense_core --samples 0).
 
-The wiring still slows the decision: 2.8 to 3.3 ns at tt and 6.3 to 7.8 ns at ss_cold, extracted, against
+The wiring still slows the decision: 2.8 to 3.3 ns at tt and 6.9 to 8.5 ns at ss_cold (-40 C), extracted, against
 0.7 ns for the schematic at tt (the same bench with --schematic); tl carries 49 fF of wiring, outa and
 outb 22 fF each.
