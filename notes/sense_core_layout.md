@@ -58,7 +58,12 @@ wiring that is regular and easy to keep symmetric.
 - benches/sense_core.sp (bench sense_core of signoff/sense_core.toml) on the extracted cells, no mismatch:
   `signoff sim signoff/sense_core.toml sense_core --corner tt --samples 0` gave 0 wrong decisions of 6,
   decision time at most 3.3 ns; at ss_cold (-40 C) 0 wrong, at most 8.5 ns; at sf_cold 0 wrong, at most 6.6 ns. The whole row (five corners, 16
-  samples each) is judged by `signoff run signoff/sense_core.toml`.
+  samples each) is judged by `signoff run signoff/sense_core.toml` (-j 2, 10 min 43 s): drc, lvs, pex,
+  lock and faults pass, and sense_core.wrong_decisions is 0 in all 80 runs (extracted). The slowest
+  decision of a sample, over its 16 samples: tt 3.1 to 3.4 ns, ff_hot 2.9 to 3.2 ns, ss_cold 8.0 to
+  9.2 ns, sf_cold 6.4 to 7.0 ns, fs_cold 6.9 to 8.1 ns. Wiring: string 58.9 fF, tree 974 fF, precharge
+  2.5 fF, latch 341 fF. The verdict was FAIL only because the pending row sense_core:spec:sense_core
+  no longer has anything failing under it.
 - The layout fault tests/faults/string_dummy_open.patch (the vdd-end dummy left without its strap) fails
   lvs:ref_string: 34 res_high_po in the layout against 33, one net more.
 
