@@ -39,3 +39,7 @@ inside the window at the cold corners (783 mV at sf_cold against 744, a swing of
 ss_cold, ff_hot, sf_cold and fs_cold, cal_f0 32, code 20 or 21 (same runs). The smallest swing leaves
 read_margin at 188 mV at fs_cold without mismatch. The read that dips a stored 1 furthest leaves it at
 991 mV at sf_cold (1.4 V), far from a flip. timer_order at ss_cold and fs_cold keeps the order of R4.
+
+The macro bench with this setting (`signoff sim signoff/yarrow.toml macro --corner tt,sf_cold`, schematic,
+about 35 minutes each beside other runs): bits_ok 512 at both, cal_f1 9 and 7, cal_f0 32, code 20 and 19,
+ready after 24 clocks, worst read access 3.10 and 5.21 ns.
