@@ -38,13 +38,23 @@ rd_data d_src d 1k
 vdrep drep_src 0 {vdd}
 rdrep drep_src drep 1k
 
+* the periphery's header pair, the gated rail and the precharge clamp, as in yarrow_core; awake, so slp and
+* hold are low, each through 1 k like the other inputs
+rslp slp 0 1k
+rhold hold 0 1k
+xhdr_main vddp hold vdd vdd sky130_fd_pr__pfet_01v8_hvt W=400 L=0.15 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xhdr_trickle vddp slp vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xclamp_pchb pchb hold 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+cwire_vddp vddp 0 30f
+cwire_hold hold 0 40f
+
 * decoder and timer, as in yarrow_core
 xdec a0 a1 a2 a3 rep wlen_r wlen_w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl_rep rwlb_rep wwl_rep wl_dummy vdd 0 row_decoder
-xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vdd 0 rw_timer
++ rwl_rep rwlb_rep wwl_rep wl_dummy hold vddp vdd 0 row_decoder
+xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vddp 0 rw_timer
 
 * each row: its 16 cells, all holding 1 (every read foot sinks a read current), as one cell with m=16;
 * the 16 columns' bitlines likewise merged. No mismatch in this bench, so m= stands for 16 equal cells.
@@ -133,13 +143,13 @@ cwire_wl_dummy wl_dummy 0 16f
 
 * columns: 16 precharges and write drivers on the merged lines; the wires of 16 columns (13 fF each)
 xpc pchb rbl vdd rbl_precharge m=16
-xwd d wen wbl wblb vdd 0 write_driver m=16
+xwd d wen wbl wblb vddp 0 write_driver m=16
 crbl rbl 0 208f
 cwbl wbl 0 208f
 cwblb wblb 0 208f
 * the replica column's precharge and write driver
 xpcrep pchb rbl_rep vdd rbl_precharge
-xwdrep drep wen wbl_rep wblb_rep vdd 0 write_driver_x16
+xwdrep drep wen wbl_rep wblb_rep vddp 0 write_driver_x16
 crblrep rbl_rep 0 13f
 cwblrep wbl_rep 0 13f
 cwblbrep wblb_rep 0 13f

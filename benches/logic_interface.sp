@@ -7,7 +7,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qr
 + acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en ready vdd vss
++ drep c0 c1 c2 c3 c4 lad_en slp hold vdd vss
 
 * bridges and logic
 .model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
@@ -23,14 +23,14 @@ acontrol [logic_mode2 logic_clk logic_clk_q logic_mode1 logic_mode0 logic_q15 lo
 + logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0 logic_qr]
 + [logic_acc logic_a3 logic_a2 logic_a1 logic_a0 logic_rd logic_wr logic_rep logic_d15 logic_d14 logic_d13 logic_d12
 + logic_d11 logic_d10 logic_d9 logic_d8 logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0
-+ logic_drep logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_lad_en logic_ready]
++ logic_drep logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_slp logic_hold]
 + yarrow_logic
 aoutputs [logic_acc logic_a3 logic_a2 logic_a1 logic_a0 logic_rd logic_wr logic_rep logic_d15 logic_d14 logic_d13 logic_d12
 + logic_d11 logic_d10 logic_d9 logic_d8 logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0
-+ logic_drep logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_lad_en logic_ready]
++ logic_drep logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_slp logic_hold]
 + [bridge_acc bridge_a3 bridge_a2 bridge_a1 bridge_a0 bridge_rd bridge_wr bridge_rep bridge_d15 bridge_d14 bridge_d13 bridge_d12
 + bridge_d11 bridge_d10 bridge_d9 bridge_d8 bridge_d7 bridge_d6 bridge_d5 bridge_d4 bridge_d3 bridge_d2 bridge_d1 bridge_d0
-+ bridge_drep bridge_c4 bridge_c3 bridge_c2 bridge_c1 bridge_c0 bridge_lad_en bridge_ready]
++ bridge_drep bridge_c4 bridge_c3 bridge_c2 bridge_c1 bridge_c0 bridge_slp bridge_hold]
 + to_analog
 
 * input buffers: the latch outputs enter the logic through a kit buffer and a wire
@@ -100,8 +100,12 @@ xc3 bridge_c3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_2
 xc2 bridge_c2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
 xc1 bridge_c1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
 xc0 bridge_c0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
-xlad_en bridge_lad_en vss vss vdd vdd lad_en sky130_fd_sc_hd__buf_2
-xready bridge_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
+* sleep: slp through a buf_2; hold carries the main header's gate and 72 clamp gates (about 0.9 pF with its
+* wire), past a buf_2's 0.59 pF at ss_n40C_1v40, so it gets a buf_8 (1.68 pF). The ladder enable is ~hold,
+* an inverter from the same register.
+xslp bridge_slp vss vss vdd vdd slp sky130_fd_sc_hd__buf_2
+xhold bridge_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_8
+xlad_en bridge_hold vss vss vdd vdd lad_en sky130_fd_sc_hd__inv_2
 
 * wire estimates from the logic to the macro's pins: about 100 um of metal 2 at 0.2 fF/um each
 cwire_acc acc vss 20f
@@ -135,4 +139,6 @@ cwire_c2 c2 vss 20f
 cwire_c1 c1 vss 20f
 cwire_c0 c0 vss 20f
 cwire_lad_en lad_en vss 20f
+cwire_slp slp vss 20f
+cwire_hold hold vss 20f
 .ends logic_interface

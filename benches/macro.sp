@@ -17,12 +17,12 @@ xlogic clk 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qr
 + acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en ready vdd 0 logic_interface
++ drep c0 c1 c2 c3 c4 lad_en slp hold vdd 0 logic_interface
 
 * core
 xcore acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en
++ drep c0 c1 c2 c3 c4 lad_en slp hold
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 
@@ -30,7 +30,7 @@ xcore acc a0 a1 a2 a3 rd wr rep
 * bypass: a device whose terminal voltages moved less than the tolerances since its last evaluation keeps its
 * last currents and charges; the time steps stay as they are (notes/macro_bench_time.md)
 .options klu bypass=1
-.save v(vdd) v(ready) v(acc) v(qr) v(lad_en) v(xcore.vref) v(xcore.sae) v(xcore.wl_dummy)
+.save v(vdd) v(hold) v(slp) v(xcore.vddp) v(acc) v(qr) v(lad_en) v(xcore.vref) v(xcore.sae) v(xcore.wl_dummy)
 + v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5) v(xcore.rwl6) v(xcore.rwl7)
 + v(xcore.rwl8) v(xcore.rwl9) v(xcore.rwl10) v(xcore.rwl11) v(xcore.rwl12) v(xcore.rwl13) v(xcore.rwl14) v(xcore.rwl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -38,8 +38,9 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 .control
 set num_threads=1
-* the sequencer prints its figures when it ends: at edge 98 when ready rises 26 clocks after reset (9.85 us),
-* so the run leaves four clocks for a slower calibration.
+* the sequencer prints its figures when it ends: at edge 99 when ready rises 27 clocks after reset (9.95 us;
+* one clock more than before the sleep state, for the trickle header's clock), so the run leaves three
+* clocks for a slower calibration.
 * uic: the run starts from the initial conditions (every cell and latch set by array_start.sp, the rest at 0 V,
 * the supplies at full value from the first step) in place of an operating point, which for 5,000 kit devices
 * took 175 gmin steps and about 9 minutes (notes/macro_operating_point.md). The reset clocks settle the rest.

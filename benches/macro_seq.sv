@@ -1,8 +1,8 @@
-// macro_seq: bench sequencer for yarrow_ctrl (macro, active, standby, calibrate, margin)
+// macro_seq: bench sequencer for yarrow_ctrl (macro, active, standby, calibrate, margin, wake)
 
 module macro_seq (
   input  logic        clk,
-  input  logic [2:0]  mode,       // 0 macro, 1 active, 2 standby, 3 calibrate only, 4 margin
+  input  logic [2:0]  mode,       // 0 macro, 1 active, 2 standby, 3 calibrate only, 4 margin, 5 wake
   input  logic        ready,
   input  logic [15:0] dout,
   input  logic [4:0]  cal_code,
@@ -21,6 +21,11 @@ module macro_seq (
   localparam logic [2:0] MODE_ACTIVE    = 3'd1;
   localparam logic [2:0] MODE_STANDBY   = 3'd2;
   localparam logic [2:0] MODE_MARGIN    = 3'd4;
+  localparam logic [2:0] MODE_WAKE      = 3'd5;
+  // wake: the rows read back across the sleeps; the deck's start holds the checkerboard in them
+  localparam logic [3:0] WAKE_ROW_A     = 4'd6;
+  localparam logic [3:0] WAKE_ROW_B     = 4'd9;
+  localparam int         WAKE_SLEEP_CLOCKS = 2;
   localparam int         RESET_CLOCKS   = 3;
   localparam int         READY_TIMEOUT  = 100;
   localparam int         WINDOW_CLOCKS  = 16;
@@ -45,6 +50,9 @@ module macro_seq (
     MARGIN_READ,
     MARGIN_WAIT,
     MARGIN_OFFSET,
+    WAKE_READ,
+    WAKE_SLEEP,
+    WAKE_WAIT,
     FINISH,
     IDLE
   } phase_t;
@@ -110,6 +118,7 @@ module macro_seq (
   logic [31:0] wrong_bits;
   logic [31:0] bits_read;
   logic [3:0]  mismatches;
+  logic        wake_round;    // wake: 0 before the sleep, 1 after it
 
   initial begin
     phase = RESET_HOLD;
@@ -143,6 +152,7 @@ module macro_seq (
     re    = 1'b0;
     din   = 16'd0;
     for (int i = 0; i < 16; i++) model[i] = 16'd0;
+    wake_round = 1'b0;
   end
 
   // reset released or asserted at a falling edge of clk, half a period from the rising edges that the reset
@@ -200,6 +210,7 @@ module macro_seq (
           else if (mode == MODE_ACTIVE)     phase <= ACTIVE_FILL;
           else if (mode == MODE_STANDBY)    phase <= STANDBY_FILL;
           else if (mode == MODE_MARGIN)     phase <= MARGIN_WRITE;
+          else if (mode == MODE_WAKE)       phase <= WAKE_READ;
           else                              phase <= FINISH;
         end
       end
@@ -311,6 +322,44 @@ module macro_seq (
         end
       end
 
+      // wake: the two checkerboard rows that the deck's start holds are read after the calibration that
+      // follows reset (the core woke from a collapsed rail), then the core sleeps WAKE_SLEEP_CLOCKS clocks,
+      // wakes, and the same rows are read at the first clocks that ready allows
+      WAKE_READ: begin
+        re           <= 1'b1;
+        issue_read   <= 1'b1;
+        addr         <= step[0] ? WAKE_ROW_B : WAKE_ROW_A;
+        issue_expect <= checker_word(step[0] ? WAKE_ROW_B[0] : WAKE_ROW_A[0]);
+        step         <= step + 5'd1;
+        if (step == 5'd1) begin
+          step <= 5'd0;
+          if (wake_round) phase <= FINISH;
+          else            phase <= WAKE_SLEEP;
+        end
+      end
+
+      // two idle clocks first, so the last read's dout is in before the sleep
+      WAKE_SLEEP: begin
+        if (step == 5'd2) begin
+          sleep       <= 1'b1;
+          sleep_start <= cycle + 32'd1;
+        end
+        step <= step + 5'd1;
+        if (step == 5'(WAKE_SLEEP_CLOCKS + 2)) begin
+          sleep <= 1'b0;
+          step  <= 5'd0;
+          phase <= WAKE_WAIT;
+        end
+      end
+
+      WAKE_WAIT: begin
+        if (!ready) release_count <= release_count + 8'd1;
+        if (ready) begin
+          wake_round <= 1'b1;
+          phase      <= WAKE_READ;
+        end
+      end
+
       SLEEP_START: begin
         sleep       <= 1'b1;
         sleep_start <= cycle + 32'd1;
@@ -323,6 +372,8 @@ module macro_seq (
           $display("cal_code = %0d", cal_first);
           $display("ready_clocks = %0d", ready_worst);
           if (mode == MODE_MACRO) $display("bits_ok = %0d", 512 - $signed(wrong_bits));
+          if (mode == MODE_WAKE)  $display("wake_bits_ok = %0d", 64 - $signed(wrong_bits));
+          if (mode == MODE_WAKE)  $display("sleep_start_cycle = %0d", sleep_start);
           $display("bits_read = %0d", bits_read);
           $display("wrong_bits = %0d", wrong_bits);
           if (mode == MODE_ACTIVE) begin

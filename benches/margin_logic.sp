@@ -6,7 +6,7 @@
 * drivers and edges. The sequencer's own outputs (the offset gate's enable and the offset source's code) stay
 * on the bench side and leave through their bridges alone.
 .subckt margin_logic clk q0 qr
-+ acc rd wr rep d0 d_mid d15 drep c0 c1 c2 c3 c4 lad_en
++ acc rd wr rep d0 d_mid d15 drep c0 c1 c2 c3 c4 lad_en slp hold
 + offset_gate l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 vdd vss
 
 * bridges and logic
@@ -16,14 +16,14 @@
 ainputs [clk in_q0 in_qr] [logic_clk logic_q0 logic_qr] to_digital
 acontrol [logic_clk logic_q0 logic_qr]
 + [logic_acc logic_rd logic_wr logic_rep logic_d0 logic_d_mid logic_d15 logic_drep
-+ logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_lad_en logic_offset_gate
++ logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_slp logic_hold logic_offset_gate
 + logic_l9 logic_l8 logic_l7 logic_l6 logic_l5 logic_l4 logic_l3 logic_l2 logic_l1 logic_l0]
 + margin_logic_cosim
 aoutputs [logic_acc logic_rd logic_wr logic_rep logic_d0 logic_d_mid logic_d15 logic_drep
-+ logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_lad_en logic_offset_gate
++ logic_c4 logic_c3 logic_c2 logic_c1 logic_c0 logic_slp logic_hold logic_offset_gate
 + logic_l9 logic_l8 logic_l7 logic_l6 logic_l5 logic_l4 logic_l3 logic_l2 logic_l1 logic_l0]
 + [bridge_acc bridge_rd bridge_wr bridge_rep bridge_d0 bridge_d_mid bridge_d15 bridge_drep
-+ bridge_c4 bridge_c3 bridge_c2 bridge_c1 bridge_c0 bridge_lad_en offset_gate
++ bridge_c4 bridge_c3 bridge_c2 bridge_c1 bridge_c0 bridge_slp bridge_hold offset_gate
 + l9 l8 l7 l6 l5 l4 l3 l2 l1 l0]
 + to_analog
 
@@ -48,7 +48,11 @@ xc3 bridge_c3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_2
 xc2 bridge_c2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
 xc1 bridge_c1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
 xc0 bridge_c0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
-xlad_en bridge_lad_en vss vss vdd vdd lad_en sky130_fd_sc_hd__buf_2
+* sleep: slp through a buf_2, hold (the header's gate and the clamps) through a buf_8 as in the macro; the
+* ladder enable is ~hold, an inverter from the same register
+xslp bridge_slp vss vss vdd vdd slp sky130_fd_sc_hd__buf_2
+xhold bridge_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_8
+xlad_en bridge_hold vss vss vdd vdd lad_en sky130_fd_sc_hd__inv_2
 
 * wire estimates from the logic to the macro's pins: about 100 um of metal 2 at 0.2 fF/um each
 cwire_acc acc vss 20f
@@ -65,4 +69,6 @@ cwire_c2 c2 vss 20f
 cwire_c1 c1 vss 20f
 cwire_c0 c0 vss 20f
 cwire_lad_en lad_en vss 20f
+cwire_slp slp vss 20f
+cwire_hold hold vss 20f
 .ends margin_logic

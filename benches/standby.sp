@@ -14,18 +14,19 @@ vclock clock_pulses 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 20)
 vstop clock_source clock_pulses pwl(0 0 3.6u 0 3.601u {vdd})
 rclock clock_source clk 100
 
-* Logic held in reset with sleep high: the ladder is off and the strobe gated from the start, and the core's
-* other inputs sit at the levels that reset gives them. Released, the logic would calibrate before it sleeps.
+* Logic held in reset with sleep high: from the first clock edge the periphery sleeps (slp and hold high, vddp
+* unpowered, every line clamped), the ladder is off and the strobe gated, and the core's other inputs sit at
+* the levels that reset gives them. Released, the logic would calibrate before it sleeps.
 xlogic clk 0 vdd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qr
 + acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en ready vdd 0 standby_logic
++ drep c0 c1 c2 c3 c4 lad_en slp hold vdd 0 standby_logic
 
 * core
 xcore acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en
++ drep c0 c1 c2 c3 c4 lad_en slp hold
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 

@@ -30,13 +30,23 @@ rwr wr_src wr 1k
 * write data 0 into a row holding ones
 rd_data d 0 1k
 
+* the periphery's header pair, the gated rail and the precharge clamp, as in yarrow_core; awake, so slp and
+* hold are low, each through 1 k like the other inputs
+rslp slp 0 1k
+rhold hold 0 1k
+xhdr_main vddp hold vdd vdd sky130_fd_pr__pfet_01v8_hvt W=400 L=0.15 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xhdr_trickle vddp slp vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xclamp_pchb pchb hold 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+cwire_vddp vddp 0 30f
+cwire_hold hold 0 40f
+
 * decoder and timer
 xdec a0 a1 a2 a3 rep wlen_r wlen_w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl_rep rwlb_rep wwl_rep wl_dummy vdd 0 row_decoder
-xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vdd 0 rw_timer
++ rwl_rep rwlb_rep wwl_rep wl_dummy hold vddp vdd 0 row_decoder
+xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vddp 0 rw_timer
 
 * row 5: 16 cells holding ones
 xc0 wbl0 wblb0 wwl5 rbl0 rwl5 rwlb5 vdd 0 bitcell10t
@@ -62,82 +72,82 @@ xc15 wbl15 wblb15 wwl5 rbl15 rwl5 rwlb5 vdd 0 bitcell10t
 * columns: precharge, write driver and the wires of column (16 cells at 3.5 um plus 10 um to the
 * periphery, metal 2 at 0.2 fF/um: 13 fF on RBL, WBL and WBLB), plain capacitors
 xpc0 pchb rbl0 vdd rbl_precharge
-xwd0 d wen wbl0 wblb0 vdd 0 write_driver
+xwd0 d wen wbl0 wblb0 vddp 0 write_driver
 crbl0 rbl0 0 13f
 cwbl0 wbl0 0 13f
 cwblb0 wblb0 0 13f
 xpc1 pchb rbl1 vdd rbl_precharge
-xwd1 d wen wbl1 wblb1 vdd 0 write_driver
+xwd1 d wen wbl1 wblb1 vddp 0 write_driver
 crbl1 rbl1 0 13f
 cwbl1 wbl1 0 13f
 cwblb1 wblb1 0 13f
 xpc2 pchb rbl2 vdd rbl_precharge
-xwd2 d wen wbl2 wblb2 vdd 0 write_driver
+xwd2 d wen wbl2 wblb2 vddp 0 write_driver
 crbl2 rbl2 0 13f
 cwbl2 wbl2 0 13f
 cwblb2 wblb2 0 13f
 xpc3 pchb rbl3 vdd rbl_precharge
-xwd3 d wen wbl3 wblb3 vdd 0 write_driver
+xwd3 d wen wbl3 wblb3 vddp 0 write_driver
 crbl3 rbl3 0 13f
 cwbl3 wbl3 0 13f
 cwblb3 wblb3 0 13f
 xpc4 pchb rbl4 vdd rbl_precharge
-xwd4 d wen wbl4 wblb4 vdd 0 write_driver
+xwd4 d wen wbl4 wblb4 vddp 0 write_driver
 crbl4 rbl4 0 13f
 cwbl4 wbl4 0 13f
 cwblb4 wblb4 0 13f
 xpc5 pchb rbl5 vdd rbl_precharge
-xwd5 d wen wbl5 wblb5 vdd 0 write_driver
+xwd5 d wen wbl5 wblb5 vddp 0 write_driver
 crbl5 rbl5 0 13f
 cwbl5 wbl5 0 13f
 cwblb5 wblb5 0 13f
 xpc6 pchb rbl6 vdd rbl_precharge
-xwd6 d wen wbl6 wblb6 vdd 0 write_driver
+xwd6 d wen wbl6 wblb6 vddp 0 write_driver
 crbl6 rbl6 0 13f
 cwbl6 wbl6 0 13f
 cwblb6 wblb6 0 13f
 xpc7 pchb rbl7 vdd rbl_precharge
-xwd7 d wen wbl7 wblb7 vdd 0 write_driver
+xwd7 d wen wbl7 wblb7 vddp 0 write_driver
 crbl7 rbl7 0 13f
 cwbl7 wbl7 0 13f
 cwblb7 wblb7 0 13f
 xpc8 pchb rbl8 vdd rbl_precharge
-xwd8 d wen wbl8 wblb8 vdd 0 write_driver
+xwd8 d wen wbl8 wblb8 vddp 0 write_driver
 crbl8 rbl8 0 13f
 cwbl8 wbl8 0 13f
 cwblb8 wblb8 0 13f
 xpc9 pchb rbl9 vdd rbl_precharge
-xwd9 d wen wbl9 wblb9 vdd 0 write_driver
+xwd9 d wen wbl9 wblb9 vddp 0 write_driver
 crbl9 rbl9 0 13f
 cwbl9 wbl9 0 13f
 cwblb9 wblb9 0 13f
 xpc10 pchb rbl10 vdd rbl_precharge
-xwd10 d wen wbl10 wblb10 vdd 0 write_driver
+xwd10 d wen wbl10 wblb10 vddp 0 write_driver
 crbl10 rbl10 0 13f
 cwbl10 wbl10 0 13f
 cwblb10 wblb10 0 13f
 xpc11 pchb rbl11 vdd rbl_precharge
-xwd11 d wen wbl11 wblb11 vdd 0 write_driver
+xwd11 d wen wbl11 wblb11 vddp 0 write_driver
 crbl11 rbl11 0 13f
 cwbl11 wbl11 0 13f
 cwblb11 wblb11 0 13f
 xpc12 pchb rbl12 vdd rbl_precharge
-xwd12 d wen wbl12 wblb12 vdd 0 write_driver
+xwd12 d wen wbl12 wblb12 vddp 0 write_driver
 crbl12 rbl12 0 13f
 cwbl12 wbl12 0 13f
 cwblb12 wblb12 0 13f
 xpc13 pchb rbl13 vdd rbl_precharge
-xwd13 d wen wbl13 wblb13 vdd 0 write_driver
+xwd13 d wen wbl13 wblb13 vddp 0 write_driver
 crbl13 rbl13 0 13f
 cwbl13 wbl13 0 13f
 cwblb13 wblb13 0 13f
 xpc14 pchb rbl14 vdd rbl_precharge
-xwd14 d wen wbl14 wblb14 vdd 0 write_driver
+xwd14 d wen wbl14 wblb14 vddp 0 write_driver
 crbl14 rbl14 0 13f
 cwbl14 wbl14 0 13f
 cwblb14 wblb14 0 13f
 xpc15 pchb rbl15 vdd rbl_precharge
-xwd15 d wen wbl15 wblb15 vdd 0 write_driver
+xwd15 d wen wbl15 wblb15 vddp 0 write_driver
 crbl15 rbl15 0 13f
 cwbl15 wbl15 0 13f
 cwblb15 wblb15 0 13f

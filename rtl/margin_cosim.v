@@ -2,7 +2,7 @@
 
 module margin_cosim (
   input  wire [2:0]  digital_in,
-  output wire [24:0] digital_out
+  output wire [25:0] digital_out
 );
 
   // d_cosim lists a vector's bits from the highest index down
@@ -14,7 +14,7 @@ module margin_cosim (
   wire [3:0]  addr;
   wire [15:0] din, dout;
   wire [4:0]  cal_code;
-  wire        acc, rd, wr, rep, drep, lad_en;
+  wire        acc, rd, wr, rep, drep, lad_en, slp, hold;
   wire [3:0]  a;
   wire [15:0] d;
   wire [4:0]  code;
@@ -65,14 +65,17 @@ module margin_cosim (
     .drep     (drep),
     .code     (code),
     .lad_en   (lad_en),
+    .slp      (slp),
+    .hold     (hold),
     .q        ({15'd0, q0}),
     .qr       (qr)
   );
 
   // the bench has one row and no latch of columns 1 to 15 that the logic reads
-  wire        unused_outputs = &{1'b0, a, d[14:2], dout[15:1]};
+  wire        unused_outputs = &{1'b0, a, d[14:2], dout[15:1], lad_en};
 
-  // column 0 takes d[0], columns 1 to 14 share d[1] (the words agree there), column 15 takes d[15]
-  assign digital_out = {acc, rd, wr, rep, d[0], d[1], d[15], drep, code, lad_en, offset_gate, offset_level};
+  // column 0 takes d[0], columns 1 to 14 share d[1] (the words agree there), column 15 takes d[15];
+  // lad_en is ~hold, made in the deck from the hold bridge with a kit inverter
+  assign digital_out = {acc, rd, wr, rep, d[0], d[1], d[15], drep, code, slp, hold, offset_gate, offset_level};
 
 endmodule

@@ -21,7 +21,11 @@ module yarrow_cosim (
   wire [3:0]  addr;
   wire [15:0] din, dout;
   wire [4:0]  cal_code;
-  wire        acc, rd, wr, rep, drep, lad_en;
+  wire        acc, rd, wr, rep, drep, slp, hold;
+  // lad_en is ~hold: the decks make it from the hold bridge with a kit inverter, as synthesis does
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire        lad_en;
+  /* verilator lint_on UNUSEDSIGNAL */
   wire [3:0]  a;
   wire [15:0] d;
   wire [4:0]  code;
@@ -62,6 +66,8 @@ module yarrow_cosim (
     .drep     (drep),
     .code     (code),
     .lad_en   (lad_en),
+    .slp      (slp),
+    .hold     (hold),
     .q        (q),
     .qr       (qr)
   );
@@ -77,8 +83,10 @@ module yarrow_cosim (
       $display("cal_f0 = %0d", control.found);
     end
 
-  // the sequencer's offset reads are replica reads; yarrow_ctrl is idle and ready meanwhile
+  // the sequencer's offset reads are replica reads; yarrow_ctrl is idle and ready meanwhile.
+  // 32 bits at most (notes/cosim_vector_width.md): lad_en (~hold) is made in the decks from the hold bridge,
+  // and ready stays inside, where the sequencer reads it.
   assign digital_out = {acc | offset_acc, a, rd | offset_reads, wr & ~offset_reads, rep | offset_reads,
-                        d, drep, code, lad_en, ready};
+                        d, drep, code, slp, hold};
 
 endmodule

@@ -21,6 +21,8 @@ module yarrow_ctrl (
   output logic        drep,
   output logic [4:0]  code,
   output logic        lad_en,
+  output logic        slp,      // high: trickle header off (periphery rail vddp unpowered)
+  output logic        hold,     // high: main header off, every sleep clamp on
   input  logic [15:0] q,
   input  logic        qr
 );
@@ -37,6 +39,13 @@ module yarrow_ctrl (
   } state_t;
 
   localparam logic [4:0] CODE_MIDDLE = 5'd16;
+
+  // Sleep of the core's periphery, kept as two power-on registers that reset to 0 (asleep):
+  // trickle_on (slp = ~trickle_on) is 0 in SLEEPING and on the way into it; main_on (hold = ~main_on) is
+  // trickle_on_next & trickle_on, so leaving sleep slp falls a clock before hold: vddp comes up through the
+  // trickle header while every line is still clamped, and the clamps let go a clock later. The ladder is
+  // on exactly while the main header is (lad_en = main_on), so the string is off whenever the periphery
+  // sleeps.
 
   // reset synchroniser: asserts at once, releases on the second rising edge
   logic [1:0] reset_sync;
@@ -65,7 +74,8 @@ module yarrow_ctrl (
 
   // core registers
   logic [3:0]  a_next;
-  logic        rd_next, wr_next, rep_next, drep_next, lad_en_next;
+  logic        rd_next, wr_next, rep_next, drep_next;
+  logic        trickle_on, trickle_on_next, main_on, main_on_next;
   logic [15:0] d_next;
   logic [4:0]  code_next;
   logic        access_next;
@@ -111,15 +121,16 @@ module yarrow_ctrl (
     rep_next          = rep;
     drep_next         = drep;
     code_next         = code;
-    lad_en_next       = lad_en;
     access_next       = 1'b0;
 
     case (state)
       START: begin
-        // ladder on a cycle before the first replica read
-        state_next  = LADDER_ON;
-        lad_en_next = 1'b1;
-        code_next   = CODE_MIDDLE;
+        // the first edge after reset starts vddp through the trickle header (slp falls); the next one turns
+        // on the main header and the ladder (hold falls), a cycle before the first replica access
+        if (trickle_on) begin
+          state_next = LADDER_ON;
+          code_next  = CODE_MIDDLE;
+        end
       end
 
       LADDER_ON: begin
@@ -186,9 +197,8 @@ module yarrow_ctrl (
 
       SERVING: begin
         if (sleep) begin
-          state_next  = SLEEPING;
-          ready_next  = 1'b0;
-          lad_en_next = 1'b0;
+          state_next = SLEEPING;
+          ready_next = 1'b0;
         end else if (re ^ we) begin
           // re and we together is no request
           access_next       = 1'b1;
@@ -204,16 +214,14 @@ module yarrow_ctrl (
       SLEEPING: begin
         if (!sleep) begin
           state_next      = WAKING;
-          lad_en_next     = 1'b1;
           wake_count_next = 2'd0;
         end
       end
 
       WAKING: begin
-        // ready three clocks after the edge that sampled sleep low
+        // ready three clocks after the edge that sampled sleep low; hold falls one clock after it
         if (sleep) begin
-          state_next  = SLEEPING;
-          lad_en_next = 1'b0;
+          state_next = SLEEPING;
         end else if (wake_count == 2'd2) begin
           state_next = SERVING;
           ready_next = 1'b1;
@@ -224,6 +232,9 @@ module yarrow_ctrl (
 
       default: state_next = START;
     endcase
+
+    trickle_on_next = (state_next != SLEEPING);
+    main_on_next    = trickle_on_next & trickle_on;
   end
 
   // logic registers
@@ -264,7 +275,8 @@ module yarrow_ctrl (
       rep    <= 1'b0;
       drep   <= 1'b0;
       code   <= 5'd0;
-      lad_en <= 1'b0;
+      trickle_on <= 1'b0;
+      main_on    <= 1'b0;
     end else begin
       a      <= a_next;
       d      <= d_next;
@@ -273,8 +285,13 @@ module yarrow_ctrl (
       rep    <= rep_next;
       drep   <= drep_next;
       code   <= code_next;
-      lad_en <= lad_en_next;
+      trickle_on <= trickle_on_next;
+      main_on    <= main_on_next;
     end
+
+  assign slp    = ~trickle_on;
+  assign hold   = ~main_on;
+  assign lad_en = main_on;
 
   // access strobe: clk gated by an enable latched while clk is low
   logic gate_enable;

@@ -73,6 +73,8 @@ def lines(words, instance="xcore"):
     for column in range(16):
         yield f".ic v(q{column})=0 v({instance}.xcolumn{column}.xsense.qb)={{vdd}}"
     yield f".ic v(qr)=0 v({instance}.xreplica.xsense.qb)={{vdd}}"
+    # the gated rail starts powered, as the latches' start assumes; the logic's reset then puts it to sleep
+    yield f".ic v({instance}.vddp)={{vdd}}"
 
 
 def main():

@@ -4,147 +4,236 @@ K {}
 V {}
 S {}
 E {}
-T {Wordline driver, one row} 0 -420 0 0 0.5 0.5 {}
-C {ipin.sym} 0 -260 0 0 {name=p1 lab=sel}
-C {ipin.sym} 0 -240 0 0 {name=p2 lab=wlen_r}
-C {ipin.sym} 0 -220 0 0 {name=p3 lab=wlen_w}
-C {opin.sym} 0 -200 0 0 {name=p4 lab=rwl}
-C {opin.sym} 0 -180 0 0 {name=p5 lab=rwlb}
-C {opin.sym} 0 -160 0 0 {name=p6 lab=wwl}
-C {iopin.sym} 0 -140 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 0 -120 0 0 {name=p8 lab=vss}
-T {Read: rwl = sel & wlen_r; nr = NOT(sel & wlen_r) is already the foot rwlb logically.} 0 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPRA W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l1 lab=sel}
-C {lab_pin.sym} 220 -30 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 220 0 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 220 30 0 1 {name=l4 lab=nr}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPRB W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l5 lab=wlen_r}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 420 30 0 1 {name=l8 lab=nr}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MNRA W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 140 0 0 {name=l9 lab=sel}
-C {lab_pin.sym} 220 110 0 1 {name=l10 lab=nr}
-C {lab_pin.sym} 220 140 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 220 170 0 1 {name=l12 lab=nrmid}
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=MNRB W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 140 0 0 {name=l13 lab=wlen_r}
-C {lab_pin.sym} 420 110 0 1 {name=l14 lab=nrmid}
-C {lab_pin.sym} 420 140 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 420 170 0 1 {name=l16 lab=vss}
+T {Wordline driver, one row, with its sleep clamps} 0 -520 0 0 0.5 0.5 {}
+T {nr = NAND(sel, wlen_r), already the foot logically. 1 um each: it drives two inverters' gates.
+Every pull-up source on vddp, every well on vdd, so a gated PMOS sees reverse body bias in sleep.} 300 -330 0 0 0.15 0.15 {}
 T {rwl: 16 read gates (W0.5/L2, about 8 fF each) + 50 fF wire = about 190 fF;
-6 um PMOS: 0.53 ns rise (10-90 %) at ss_cold} 600 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPRWL W=6 L=0.15 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 0 0 0 {name=l17 lab=nr}
-C {lab_pin.sym} 720 -30 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 720 0 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 720 30 0 1 {name=l20 lab=rwl}
-C {sky130_fd_pr/nfet_01v8.sym} 700 140 0 0 {name=MNRWL W=3 L=0.15 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 140 0 0 {name=l21 lab=nr}
-C {lab_pin.sym} 720 110 0 1 {name=l22 lab=rwl}
-C {lab_pin.sym} 720 140 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 720 170 0 1 {name=l24 lab=vss}
-T {second path to the foot driver keeps its large gate off rwl} 900 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPR2 W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 0 0 0 {name=l25 lab=nr}
-C {lab_pin.sym} 1020 -30 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 1020 0 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1020 30 0 1 {name=l28 lab=r}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=MNR2 W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 140 0 0 {name=l29 lab=nr}
-C {lab_pin.sym} 1020 110 0 1 {name=l30 lab=r}
-C {lab_pin.sym} 1020 140 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1020 170 0 1 {name=l32 lab=vss}
+6 um PMOS on vddp: 0.53 ns rise (10-90 %) at ss_cold, plus 1 to 2 % for the header} 880 -250 0 0 0.15 0.15 {}
+T {rwl clamp 1 um on hold: holds rwl low in sleep
+and while vddp comes back; VDS 0 when on} 1100 130 0 0 0.15 0.15 {}
+T {r: second path to the foot keeps its large gate off rwl (2 um / 1 um).
+r clamp 1 um on hold: the foot off and MPFOOT on in sleep} 700 470 0 0 0.15 0.15 {}
 T {Foot rwlb: sinks 16 read currents (16 x 9 uA at ss_cold) with <= 20 mV, so <= 140 Ohm.
-NMOS 16 um in 4 fingers: 9 mV at ss_cold with 16 ones; room for the wire. The PMOS only restores the line.} 1200 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPFOOT W=2 L=0.15 nf=1 mult=1
+NMOS 16 um in 4 fingers: 9 mV at ss_cold with 16 ones; no device in series with it.
+MPFOOT 2 um, source on vdd: restores the line, and is the keeper that holds rwlb high in sleep.} 1380 390 0 0 0.15 0.15 {}
+T {nw = NAND(sel, wlen_w), 1 um each, pull-ups on vddp} 600 980 0 0 0.15 0.15 {}
+T {wwl: 32 access gates + 25 fF wire, about 45 fF; 4 um PMOS on vddp: 0.34 ns rise at ss_cold.
+wwl clamp 1 um on hold: no write wordline while the write bitlines are unpowered} 880 830 0 0 0.15 0.15 {}
+N 40 -210 360 -210 {}
+N 120 -210 120 490 {}
+N 360 -210 360 -60 {}
+N 360 -60 380 -60 {}
+N 360 -60 360 80 {}
+N 360 80 460 80 {}
+N 200 0 300 0 {}
+N 300 0 300 -150 {}
+N 300 -150 520 -150 {}
+N 520 -150 520 -60 {}
+N 520 -60 540 -60 {}
+N 300 0 300 200 {}
+N 300 200 460 200 {}
+N 420 -30 420 0 {}
+N 580 -30 580 0 {}
+N 420 0 840 0 {}
+N 500 0 500 50 {}
+N 500 110 500 170 {}
+N 420 -60 450 -60 {}
+N 420 -90 420 -120 {}
+N 580 -60 610 -60 {}
+N 580 -90 580 -120 {}
+N 500 80 530 80 {}
+N 500 200 530 200 {}
+N 500 230 500 260 {}
+N 840 -60 840 390 {}
+N 840 -60 880 -60 {}
+N 840 60 880 60 {}
+N 920 -60 950 -60 {}
+N 920 -90 920 -120 {}
+N 920 60 950 60 {}
+N 920 90 920 120 {}
+N 920 -30 920 30 {}
+N 920 0 1200 0 {}
+N 1140 60 1170 60 {}
+N 1140 90 1140 120 {}
+N 1140 0 1140 30 {}
+N 840 270 880 270 {}
+N 840 390 880 390 {}
+N 920 270 950 270 {}
+N 920 240 920 210 {}
+N 920 390 950 390 {}
+N 920 420 920 450 {}
+N 920 300 920 360 {}
+N 920 330 1240 330 {}
+N 1140 390 1170 390 {}
+N 1140 420 1140 450 {}
+N 1140 330 1140 360 {}
+N 1240 270 1240 390 {}
+N 1240 270 1280 270 {}
+N 1240 390 1280 390 {}
+N 1320 270 1350 270 {}
+N 1320 240 1320 210 {}
+N 1320 390 1350 390 {}
+N 1320 420 1320 450 {}
+N 1320 300 1320 360 {}
+N 1320 330 1440 330 {}
+N 120 490 360 490 {}
+N 360 490 360 640 {}
+N 360 640 380 640 {}
+N 360 640 360 780 {}
+N 360 780 460 780 {}
+N 200 700 300 700 {}
+N 300 700 300 550 {}
+N 300 550 520 550 {}
+N 520 550 520 640 {}
+N 520 640 540 640 {}
+N 300 700 300 900 {}
+N 300 900 460 900 {}
+N 420 670 420 700 {}
+N 580 670 580 700 {}
+N 420 700 840 700 {}
+N 500 700 500 750 {}
+N 500 810 500 870 {}
+N 420 640 450 640 {}
+N 420 610 420 580 {}
+N 580 640 610 640 {}
+N 580 610 580 580 {}
+N 500 780 530 780 {}
+N 500 900 530 900 {}
+N 500 930 500 960 {}
+N 840 640 840 760 {}
+N 840 640 880 640 {}
+N 840 760 880 760 {}
+N 920 640 950 640 {}
+N 920 610 920 580 {}
+N 920 760 950 760 {}
+N 920 790 920 820 {}
+N 920 670 920 730 {}
+N 920 700 1200 700 {}
+N 1140 760 1170 760 {}
+N 1140 790 1140 820 {}
+N 1140 700 1140 730 {}
+C {ipin.sym} 40 -210 0 0 {name=p1 lab=sel}
+C {ipin.sym} 200 0 0 0 {name=p2 lab=wlen_r}
+C {ipin.sym} 200 700 0 0 {name=p3 lab=wlen_w}
+C {opin.sym} 1200 0 0 0 {name=p4 lab=rwl}
+C {opin.sym} 1440 330 0 0 {name=p5 lab=rwlb}
+C {opin.sym} 1200 700 0 0 {name=p6 lab=wwl}
+C {ipin.sym} 40 -420 0 0 {name=p7 lab=hold}
+C {iopin.sym} 40 -390 0 0 {name=p8 lab=vddp}
+C {iopin.sym} 40 -360 0 0 {name=p9 lab=vdd}
+C {iopin.sym} 40 -330 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MPRA W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 0 0 0 {name=l33 lab=r}
-C {lab_pin.sym} 1320 -30 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 1320 0 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1320 30 0 1 {name=l36 lab=rwlb}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 140 0 0 {name=MNFOOT W=16 L=0.15 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 140 0 0 {name=l37 lab=r}
-C {lab_pin.sym} 1320 110 0 1 {name=l38 lab=rwlb}
-C {lab_pin.sym} 1320 140 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1320 170 0 1 {name=l40 lab=vss}
-T {Write: wwl = sel & wlen_w; 32 access gates + 25 fF wire, about 45 fF; 0.34 ns rise at ss_cold} 0 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPWA W=1 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 450 -60 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 420 -120 0 1 {name=l2 lab=vddp}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -60 0 0 {name=MPRB W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l41 lab=sel}
-C {lab_pin.sym} 220 270 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 220 300 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 220 330 0 1 {name=l44 lab=nw}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPWB W=1 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 610 -60 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 580 -120 0 1 {name=l4 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 480 80 0 0 {name=MNRA W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 530 80 0 1 {name=l5 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MNRB W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 530 200 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 500 260 0 1 {name=l7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=MPRWL W=6 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 300 0 0 {name=l45 lab=wlen_w}
-C {lab_pin.sym} 420 270 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 420 300 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 420 330 0 1 {name=l48 lab=nw}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MNWA W=1 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 950 -60 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 920 -120 0 1 {name=l9 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNRWL W=3 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 440 0 0 {name=l49 lab=sel}
-C {lab_pin.sym} 220 410 0 1 {name=l50 lab=nw}
-C {lab_pin.sym} 220 440 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 220 470 0 1 {name=l52 lab=nwmid}
-C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=MNWB W=1 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 950 60 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 920 120 0 1 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 60 0 0 {name=MNCRWL W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 440 0 0 {name=l53 lab=wlen_w}
-C {lab_pin.sym} 420 410 0 1 {name=l54 lab=nwmid}
-C {lab_pin.sym} 420 440 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 420 470 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MPWWL W=4 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 1170 60 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 1140 120 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 1100 60 0 0 {name=l14 lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} 900 270 0 0 {name=MPR2 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 300 0 0 {name=l57 lab=nw}
-C {lab_pin.sym} 720 270 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 720 300 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 720 330 0 1 {name=l60 lab=wwl}
-C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MNWWL W=2 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 950 270 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 920 210 0 1 {name=l16 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 900 390 0 0 {name=MNR2 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 440 0 0 {name=l61 lab=nw}
-C {lab_pin.sym} 720 410 0 1 {name=l62 lab=wwl}
-C {lab_pin.sym} 720 440 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 720 470 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 950 390 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 920 450 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 390 0 0 {name=MNCR W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 390 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1140 450 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1100 390 0 0 {name=l21 lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 270 0 0 {name=MPFOOT W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1350 270 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1320 210 0 1 {name=l23 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 390 0 0 {name=MNFOOT W=16 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1350 390 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1320 450 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPWA W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 450 640 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 420 580 0 1 {name=l27 lab=vddp}
+C {sky130_fd_pr/pfet_01v8.sym} 560 640 0 0 {name=MPWB W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 610 640 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 580 580 0 1 {name=l29 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 480 780 0 0 {name=MNWA W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 530 780 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=MNWB W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 530 900 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 500 960 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MPWWL W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 950 640 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 920 580 0 1 {name=l34 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MNWWL W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 950 760 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 920 820 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 760 0 0 {name=MNCWWL W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 760 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1140 820 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1100 760 0 0 {name=l39 lab=hold}

@@ -12,6 +12,8 @@ module core_model (
   input  logic        drep,
   input  logic [4:0]  code,
   input  logic        lad_en,
+  input  logic        slp,
+  input  logic        hold,
   output logic [15:0] q,
   output logic        qr
 );
@@ -32,6 +34,8 @@ module core_model (
   int replica_reads = 0;
   int moved_under_wordline = 0;
   int ladder_off_reads = 0;
+  int unpowered_accesses = 0;     // acc with the periphery asleep (slp or hold high)
+  int hold_without_slp = 0;       // hold low while slp is high: main header on, trickle off
 
   logic [3:0]  open_a;
   logic [15:0] open_d;
@@ -44,7 +48,11 @@ module core_model (
   end
 
   // the wordline opens 1 ns after acc (decoder) and senses 20 ns later
+  always @(slp or hold)
+    if (slp === 1'b1 && hold === 1'b0) hold_without_slp++;
+
   always @(posedge acc) begin
+    if (slp !== 1'b0 || hold !== 1'b0) unpowered_accesses++;
     #1;
     open_a    = a;
     open_d    = d;

@@ -29,11 +29,14 @@ module tb_macro_seq;
   wire [15:0] d      = digital_out[23:8];
   wire        drep   = digital_out[7];
   wire [4:0]  code   = digital_out[6:2];
-  wire        lad_en = digital_out[1];
+  wire        slp    = digital_out[1];
+  wire        hold   = digital_out[0];
+  // the decks make lad_en from the hold bridge with a kit inverter
+  wire        lad_en = ~hold;
 
   core_model core (
     .acc(acc), .a(a), .rd(rd), .wr(wr), .rep(rep), .d(d), .drep(drep),
-    .code(code), .lad_en(lad_en), .q(q), .qr(qr)
+    .code(code), .lad_en(lad_en), .slp(slp), .hold(hold), .q(q), .qr(qr)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -58,6 +61,7 @@ module tb_macro_seq;
     if (top.sequencer.phase == top.sequencer.IDLE) begin
       $display("array_writes = %0d", core.array_writes);
       $display("moved_under_wordline = %0d", core.moved_under_wordline);
+      $display("unpowered_accesses = %0d", core.unpowered_accesses);
       $finish;
     end
 

@@ -17,7 +17,7 @@ module tb_yarrow_ctrl;
   logic [15:0] dout;
   logic        ready;
   logic [4:0]  cal_code;
-  logic        acc, rd, wr, rep, drep, lad_en;
+  logic        acc, rd, wr, rep, drep, lad_en, slp, hold;
   logic [3:0]  a;
   logic [15:0] d;
   logic [4:0]  code;
@@ -28,7 +28,7 @@ module tb_yarrow_ctrl;
 
   core_model core (
     .acc(acc), .a(a), .rd(rd), .wr(wr), .rep(rep), .d(d), .drep(drep),
-    .code(code), .lad_en(lad_en), .q(q), .qr(qr)
+    .code(code), .lad_en(lad_en), .slp(slp), .hold(hold), .q(q), .qr(qr)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -55,7 +55,7 @@ module tb_yarrow_ctrl;
 
   always @(posedge clk) last_rise = $realtime;
 
-  always @(a or d or rd or wr or rep or drep or code or lad_en)
+  always @(a or d or rd or wr or rep or drep or code or lad_en or slp or hold)
     if ($realtime > 0 && $realtime != last_rise) moved_off_edge++;
 
   always @(posedge acc) begin
@@ -70,7 +70,7 @@ module tb_yarrow_ctrl;
 
   always @(posedge clk) begin
     #1;
-    if (watch_unknown && (^{dout, ready, cal_code, acc, a, rd, wr, rep, d, drep, code, lad_en}) === 1'bx)
+    if (watch_unknown && (^{dout, ready, cal_code, acc, a, rd, wr, rep, d, drep, code, lad_en, slp, hold}) === 1'bx)
       unknown_outputs++;
   end
 
@@ -96,6 +96,22 @@ module tb_yarrow_ctrl;
     repeat (3) @(negedge clk);
     rst_n  = 1'b1;
     clocks = 0;
+    // the reset synchroniser releases at the second edge; the core registers leave reset at the third
+    repeat (2) begin
+      @(posedge clk);
+      clocks++;
+      #1;
+      check(slp === 1'b1 && hold === 1'b1 && lad_en === 1'b0, "asleep, ladder off, until reset is released");
+    end
+    @(posedge clk);
+    clocks++;
+    #1;
+    check(slp === 1'b0 && hold === 1'b1 && lad_en === 1'b0, "slp falls first after reset, hold still high");
+    @(posedge clk);
+    clocks++;
+    #1;
+    check(slp === 1'b0 && hold === 1'b0 && lad_en === 1'b1, "hold falls and the ladder turns on a clock later");
+    check(code === 5'd16, "code 16 as hold falls");
     while (!ready && clocks < 100) begin
       @(posedge clk);
       clocks++;
@@ -242,6 +258,7 @@ module tb_yarrow_ctrl;
     #1;
     check(ready === 1'b0, "ready low at the edge that samples sleep");
     check(lad_en === 1'b0, "ladder off in sleep");
+    check(slp === 1'b1 && hold === 1'b1, "slp and hold rise together at the edge that samples sleep");
     check(acc_pulses == pulses, "no access at the edge that samples sleep");
     for (int i = 0; i < 6; i++) begin
       drive(i[0], ~i[0], 4'(i), 16'h0F0F);
@@ -257,7 +274,8 @@ module tb_yarrow_ctrl;
     sleep = 1'b0;
     @(posedge clk);
     #1;
-    check(lad_en === 1'b1, "ladder on at the edge that samples sleep low");
+    check(slp === 1'b0 && hold === 1'b1, "slp falls at the edge that samples sleep low, hold stays high");
+    check(lad_en === 1'b0, "ladder still off at the edge that samples sleep low");
     check(ready === 1'b0, "ready low at the edge that samples sleep low");
     @(negedge clk);
     we = 1'b1;
@@ -266,6 +284,7 @@ module tb_yarrow_ctrl;
     @(posedge clk);
     #1;
     check(ready === 1'b0, "ready low one clock after sleep");
+    check(hold === 1'b0 && lad_en === 1'b1, "hold falls and the ladder turns on one clock after sleep");
     @(posedge clk);
     #1;
     check(ready === 1'b0, "ready low two clocks after sleep");
@@ -335,6 +354,8 @@ module tb_yarrow_ctrl;
     check(core.moved_under_wordline == 0,
           $sformatf("core inputs moved under an open wordline %0d times", core.moved_under_wordline));
     check(core.ladder_off_reads == 0, "no replica read with the ladder off");
+    check(core.unpowered_accesses == 0, $sformatf("accesses with the periphery asleep: %0d", core.unpowered_accesses));
+    check(core.hold_without_slp == 0, "hold never low while slp is high");
     check(unknown_outputs == 0, $sformatf("unknown outputs after reset at %0d edges", unknown_outputs));
 
     $display("%0d passed, %0d failed", passed, failed);
