@@ -13,8 +13,7 @@ spec.loader.exec_module(array_start)
 
 @pytest.mark.parametrize("name", sorted(array_start.HEADERS))
 def test_committed_start_matches_generator(name):
-    expected = array_start.HEADERS[name] + "\n".join(array_start.lines(array_start.words_of(name))) + "\n"
-    assert (ROOT / "benches" / f"{name}.sp").read_text() == expected
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == array_start.text(name)
 
 
 def test_cell_state_follows_the_word_bit():
@@ -33,3 +32,19 @@ def test_lfsr_steps():
 def test_unknown_start_fails():
     with pytest.raises(ValueError):
         array_start.words_of("missing_start")
+
+
+def test_wake_start_leaves_the_gated_rail_collapsed():
+    text = array_start.text("wake_start")
+    body = "\n".join(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "vddp" not in body
+    assert "xsense" not in body
+    assert ".ic v(xcore.rwlb7)={vdd}" in body
+    assert ".ic v(xcore.xcolumn4.rbl)={vdd}" in body
+    # row 1 holds 0x5555: column 0 holds 1, column 1 holds 0
+    assert ".ic v(xcore.xcolumn0.xcell1.q)={vdd} v(xcore.xcolumn0.xcell1.qb)=0" in body
+    assert ".ic v(xcore.xcolumn1.xcell1.q)=0 v(xcore.xcolumn1.xcell1.qb)={vdd}" in body
+
+
+def test_awake_starts_power_the_gated_rail():
+    assert ".ic v(xcore.vddp)={vdd}" in array_start.text("array_start")
