@@ -17,12 +17,12 @@ xlogic clk
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qr
 + acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en read_error vdd 0 active_logic
++ drep c0 c1 c2 c3 c4 lad_en slp hold read_error vdd 0 active_logic
 
 * core
 xcore acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en
++ drep c0 c1 c2 c3 c4 lad_en slp hold
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 

@@ -8,7 +8,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qr
 + acc a0 a1 a2 a3 rd wr rep
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ drep c0 c1 c2 c3 c4 lad_en read_error vdd vss
++ drep c0 c1 c2 c3 c4 lad_en slp hold read_error vdd vss
 
 * bridges and logic
 .model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
@@ -103,6 +103,10 @@ xc2 bridge_c2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
 xc1 bridge_c1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
 xc0 bridge_c0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
 xlad_en bridge_lad_en vss vss vdd vdd lad_en sky130_fd_sc_hd__buf_2
+* the core stays awake here: the sequencer holds slp and hold low, through the buffers the logic has for them
+* (hold a buf_8: the header's gate and the clamps)
+xslp vss vss vss vdd vdd slp sky130_fd_sc_hd__buf_2
+xhold vss vss vss vdd vdd hold sky130_fd_sc_hd__buf_8
 xread_error bridge_read_error vss vss vdd vdd read_error sky130_fd_sc_hd__buf_2
 
 * wire estimates from the logic to the macro's pins: about 100 um of metal 2 at 0.2 fF/um each
@@ -137,4 +141,6 @@ cwire_c2 c2 vss 20f
 cwire_c1 c1 vss 20f
 cwire_c0 c0 vss 20f
 cwire_lad_en lad_en vss 20f
+cwire_slp slp vss 20f
+cwire_hold hold vss 20f
 .ends active_logic

@@ -7,7 +7,7 @@
 * Columns 1 to 14 hold the same bit in both words, so they are one group of n = 14: every device is the leaf's
 * at m = n, which is n such columns side by side (the kit scales each device's mismatch by its mult). Sizes are
 * those of bitcell10t, rbl_precharge, write_driver and sense_latch; tests/test_margin.py checks them.
-.subckt margin_column_group d wen pchb son sonb tl vref wwl rwl rwlb vdd vss n=1
+.subckt margin_column_group d wen pchb son sonb tl vref wwl rwl rwlb vddp vdd vss n=1
 
 * cell
 xmpl q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
@@ -24,15 +24,15 @@ xmr4 x q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 
 * precharge
 xmp rbl pchb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 mult={n} m={n}
 
-* write driver
-xmpd db d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
+* write driver, on the gated rail vddp as in column
+xmpd db d vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
 xmnd db d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
-xmpla wbl wen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
-xmplb wbl db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmpla wbl wen vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmplb wbl db vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
 xmnla wbl wen lmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
 xmnlb lmid db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
-xmpra wblb wen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
-xmprb wblb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmpra wblb wen vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
+xmprb wblb d vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
 xmnra wblb wen rmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
 xmnrb rmid d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult={n} m={n}
 
@@ -48,10 +48,10 @@ xccn vn tl sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
 xmip x_in vp cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
 xmin y_in vn cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
 xmt cs tl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}
-xmr3_in x_in tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
-xmr4_in y_in tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmr3_in x_in tl vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
+xmr4_in y_in tl vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
 * the output resets' gates, the rest of the latch's load on tl
-xmr12 vdd tl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr12 vddp tl vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 mult={2*n} m={2*n}
 
 * Each column's wire, as in column: 16 cells at 3.5 um plus 10 um to the periphery, 66 um of metal 2 at
@@ -65,6 +65,7 @@ cload_wblb wblb vss {n*17.4f}
 * The sample-switch and tail control of sense_latch, for all 15 front ends: each device at m = 15, so every
 * front end sees its own latch's edges, and sae carries the 15 latches' inputs.
 .subckt margin_latch_control sae son sonb tl vdd vss
+* (instanced with its supply pin on vddp, like the latch it stands for)
 xmpe saeb sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
 xmne saeb sae vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
 xmpsa son1 sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 mult=15 m=15
@@ -73,7 +74,7 @@ xmnsa son sae vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.
 xmnsb son tld vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
 xmps sonb son vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
 xmns sonb son vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
-xmpd sond sonb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
+xmpd sond sonb vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult=15 m=15
 xmnd sond sonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult=15 m=15
 xmpta tl1 saeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.08631 nrs=0.08631 mult=15 m=15
 xmptb tl sond tl1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.08631 nrs=0.08631 mult=15 m=15

@@ -19,12 +19,21 @@ rwen wen_src wen 1k
 vd d_src 0 pwl(0 0 5n 0 '5n+tr' {vdd} 105n {vdd} '105n+tr' 0)
 rd d_src d 1k
 
+* the periphery's header pair and gated rail as in yarrow_core, awake: slp and hold low through 1 k; the
+* write driver and the wordline driver's pull-ups see the header as in the macro
+rslp slp 0 1k
+rhold hold 0 1k
+xhdr_main vddp hold vdd vdd sky130_fd_pr__pfet_01v8_hvt W=400 L=0.15 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xhdr_trickle vddp slp vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+cwire_vddp vddp 0 30f
+cwire_hold hold 0 40f
+
 * replica wordline: its driver and 16 fF of wire, as in yarrow_core
-xdrv vdd 0 wlen_w rwl_idle rwlb_idle wwl_rep vdd 0 wl_driver
+xdrv vdd 0 wlen_w rwl_idle rwlb_idle wwl_rep hold vddp vdd 0 wl_driver
 cwwl wwl_rep 0 16f
 
 * driver and the lines, 13 fF of wire each, as in replica_column
-xwd d wen wbl wblb vdd 0 write_driver_x16
+xwd d wen wbl wblb vddp 0 write_driver_x16
 cwbl wbl 0 13f
 cwblb wblb 0 13f
 
