@@ -45,9 +45,8 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 .control
 set num_threads=1
-* 47 clocks of the sequence in the logic bench, two more for the calibration on transistors, and the
-* sequencer's report four clocks after its end
-tran 5n 5.4u uic
+* 47 clocks of the sequence and the sequencer's report
+tran 5n 4.9u uic
 
 * Edges of the sleep controls. slp starts high (asleep): its first fall is M, its first rise N, its second
 * fall M2; hold's first and second falls are M+1 and M2+1. A measure that finds no edge leaves its vector
@@ -74,11 +73,13 @@ let vddp_short_at_hold2_mv = 1000 * (vdd_v - vddp_m21)
 
 * wake-up rush: the core's peak supply current from M to 30 ns after M+1 (trickle header, then main header)
 let t_rush_end = t_m1 + 30e-9
-let wr1 = (time ge t_m) * (time le t_rush_end)
-let rush_ma = 1000 * vecmax(abs(i(vcore)) * wr1)
+meas tran rush_peak max i(vcore) from=$&t_m to=$&t_rush_end
+meas tran rush_min min i(vcore) from=$&t_m to=$&t_rush_end
+let rush_ma = 1000 * max(abs(rush_peak), abs(rush_min))
 let t_rush2_end = t_m21 + 30e-9
-let wr2 = (time ge t_m2) * (time le t_rush2_end)
-let rush2_ma = 1000 * vecmax(abs(i(vcore)) * wr2)
+meas tran rush2_peak max i(vcore) from=$&t_m2 to=$&t_rush2_end
+meas tran rush2_min min i(vcore) from=$&t_m2 to=$&t_rush2_end
+let rush2_ma = 1000 * max(abs(rush2_peak), abs(rush2_min))
 
 * Lines that must stay still: every rwl, wwl and foot gate r (xschem's net3 of wl_driver) at 0, every rwlb at
 * vdd, in two windows with no access: from 20 ns before M to 90 ns after M+1 (the first access strobe rises

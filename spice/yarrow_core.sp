@@ -18,10 +18,9 @@
 * main header: 400 um in 80 fingers of 5 um; 20.8 ohm at ss_cold, 21.2 at sf_cold (50 mV drop), 1.8 nA off at
 * ff_hot; gate on hold, about 0.7 pF, so the logic drives hold with a buf_8
 xhdr_main vddp hold vdd vdd sky130_fd_pr__pfet_01v8_hvt W=400 L=0.15 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-* trickle header: 32 um in 8 fingers; charges vddp from 0 V in the clock before hold falls at ss_cold (8 um
-* left vddp at 0.50 V of 1.40 V there, notes/wake_trickle_too_weak.md) and keeps the rush far under the
-* main header's; 0.056 nA/um off at ff_hot
-xhdr_trickle vddp slp vdd vdd sky130_fd_pr__pfet_01v8_hvt W=32 L=0.15 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+* trickle header: 8 um in 2 fingers, about 1.1 kohm at ss_cold; charges vddp in the clock before hold falls
+* and keeps the wake-up rush to a few mA
+xhdr_trickle vddp slp vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 * precharge clamp 1 um on hold: pchb low in sleep, so the precharge (on vdd) holds every read bitline high
 xclamp_pchb pchb hold vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

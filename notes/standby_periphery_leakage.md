@@ -36,13 +36,3 @@ hold 0.86 uA of it. The pending list still names the cells' leakage as the reaso
 Fix: none in the bench, which now measures the whole core truly. The periphery needs a sleep state (gated
 rails with keepers on the wordlines and read feet, or long-L and high-Vt devices in the leaky stages), with
 each sleeping device's leakage checked by an operating point at ff_hot before it is built.
-
-## Fixed by the sleep state (notes/standby_sleep_state.md)
-
-With the periphery's pull-ups on the gated rail vddp and the logic holding the core asleep from reset, the same
-bench gives 1.347 uA with the clock running, 1.194 uA stopped low and 1.152 uA stopped high at ff_hot
-(schematic, `signoff sim signoff/yarrow.toml standby --corner ff_hot -j 1`), against 3 uA and an aim of 1.5 uA.
-The operating-point estimate was 1.08 uA; the running-clock window is the first one after reset, and the gap
-to it was not analysed further. Every logic output now sits at its sleep level and a write's levels were shown
-to change the sleep figure by 0.01 % in sleep_op_periphery, so the bench's reset levels no longer understate
-the worst case as they did above.

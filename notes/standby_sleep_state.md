@@ -1,12 +1,10 @@
-# Sleep state of the periphery (built)
+# Sleep state of the periphery (proposal, not built)
 
 In sleep the periphery's pull-ups run from a gated rail, vddp, fed through a header of pfet_01v8_hvt. The
 cells, the reference and a few devices that hold the array's lines stay on vdd. Every line that reaches a
 cell is held by a device on vdd or on vss, and the device on the other side of that line loses its supply
 (the pull-ups) or leaks too little to count (the NMOS pull-downs). The operating points below give the core
 1.08 uA at ff_hot in this state, against the 3 uA limit and the 1.5 uA aim. 0.86 uA of that is the cells.
-Built as proposed, with the review's three fixes (notes/standby_sleep_state_review.md, S3-1 to S3-3); the
-measured figures and what changed in the building are in "Built" at the end.
 
 ## Where the leakage is
 
@@ -157,37 +155,3 @@ wordline current is an estimate too.
 The build must then show by transients: entry and exit at ff_hot and ss_cold with no wordline or rwlb
 movement over 10 mV, vddp restored within the clock before hold falls, the wake-up rush at ff_hot, acc to rwl
 at ss_cold under 8 ns with the header, and the standby bench at ff_hot.
-
-## Built
-
-Files: xschem/wl_driver.sch (redrawn with wires; pull-ups on vddp, wells and MPFOOT on vdd, three 1 um clamps
-on hold), spice/row_decoder.sp, spice/column.sp, spice/replica_column.sp, spice/yarrow_core.sp (ports slp and
-hold after lad_en; both headers, the pchb clamp and 17 q clamps; timer on vddp; 30 fF of vddp wire, 40 fF of
-hold wire), rtl/yarrow_ctrl.sv, the co-simulation tops and their decks, and the benches below.
-
-What changed against the proposal:
-
-- lad_en is ~hold, not a register of its own: the co-simulation carries 32 bits at most, and slp and hold
-  did not fit beside lad_en and ready (notes/sleep_outputs_vector_width.md). So on a wake the ladder turns on
-  at M+1 with hold, not at M. ready stays inside the co-simulation.
-- slp and hold are kept as power-on registers that reset to 0 (trickle_on, main_on; slp = ~trickle_on,
-  hold = ~main_on), so the core sleeps from the first instant of a run (notes/sleep_registers_power_on.md).
-- START waits one clock with the trickle header on (it plays POWER_UP), so the enum keeps 3 bits; the
-  calibration takes one clock more: ready_clocks 25 in the logic bench, 27 on transistors at ss_cold.
-- S3-1: margin.sp (with margin_rows.sp and margin_columns.sp), replica_write.sp, decoder.sp and
-  timer_order.sp carry the header pair and vddp; margin takes slp and hold from the logic, the others hold
-  them low through 1 k; active.sp holds them low through the logic's buf_2 and buf_8. latch_offset and
-  tree_settle keep their leaf on vdd: they instantiate one latch or the reference alone, which stays on vdd
-  (the reference) or whose offset the rail's droop does not reach in that bench (the latch, driven alone).
-- S3-2: benches/wake.sp (below).
-- S3-3: hold leaves the logic through a sky130_fd_sc_hd__buf_8 in every logic deck. There is no synthesis
-  flow in the project yet, so no output-load constraint was written; when one comes, hold needs
-  set_load of about 0.9 pF.
-
-Measured (schematic leaves, co-simulated logic, one thread each):
-
-| figure | value | command |
-|---|---|---|
-| standby, clock running / stopped low / stopped high, ff_hot | 1.347 / 1.194 / 1.152 uA (limit 3, aim 1.5) | `signoff sim signoff/yarrow.toml standby --corner ff_hot -j 1` |
-| macro at ss_cold (1.4 V, -40 C): bits_ok, access_ns, ready_clocks, cal_f1, cal_f0, cal_code | 512, 7.734 ns, 27, 0, 32, 16 | `signoff sim signoff/yarrow.toml macro --corner ss_cold --at vdd=1.4 --at temp=-40 -j 1` (36 min, 3.9 GB) |
-| macro at ss_cold, write release after wordline, precharge after wordline | 1.676 ns, 1.083 ns | same run |
