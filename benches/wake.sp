@@ -31,6 +31,12 @@ xcore acc a0 a1 a2 a3 rd wr rep
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 
+* The logic's sleep outputs start where the power-on registers put them, slp and hold high: their bridges, the
+* buffers' inner nodes and the pins, since uic would otherwise start them at 0 V and the main header would
+* charge vddp in the first nanoseconds. vddp_m, printed below, is the rail just before slp falls.
+.ic v(xlogic.bridge_hold)={vdd} v(xlogic.xhold.a_27_47#)=0 v(hold)={vdd}
+.ic v(xlogic.bridge_slp)={vdd} v(xlogic.xslp.a_27_47#)=0 v(slp)={vdd}
+
 .options klu bypass=1
 .save v(vdd) v(slp) v(hold) v(acc) v(xcore.vddp) i(vcore) v(xcore.wl_dummy) v(xcore.rwl_rep) v(xcore.wwl_rep)
 + v(xcore.rwlb_rep)
@@ -45,18 +51,19 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 .control
 set num_threads=1
-* 47 clocks of the sequence and the sequencer's report
-tran 5n 4.9u uic
+* 47 clocks of the sequence in the logic bench, two more for the calibration on transistors, and the
+* sequencer's report four clocks after its end
+tran 5n 5.4u uic
 
 * Edges of the sleep controls. slp starts high (asleep): its first fall is M, its first rise N, its second
-* fall M2; hold's first and second falls are M+1 and M2+1. A measure that finds no edge leaves its vector
-* unset, and the let that uses it stops the run.
+* fall M2; hold's first and second falls are M+1 and M2+1. The measures start at 20 ns, past the start. A measure that finds no edge
+* leaves its vector unset, and the let that uses it stops the run.
 let half = 0.5 * mean(v(vdd))
-meas tran t_m when v(slp)=$&half fall=1
-meas tran t_m1 when v(hold)=$&half fall=1
-meas tran t_n when v(slp)=$&half rise=1
-meas tran t_m2 when v(slp)=$&half fall=2
-meas tran t_m21 when v(hold)=$&half fall=2
+meas tran t_m when v(slp)=$&half fall=1 td=20n
+meas tran t_m1 when v(hold)=$&half fall=1 td=20n
+meas tran t_n when v(slp)=$&half rise=1 td=20n
+meas tran t_m2 when v(slp)=$&half fall=2 td=20n
+meas tran t_m21 when v(hold)=$&half fall=2 td=20n
 let m_ns = t_m * 1e9
 let m1_ns = t_m1 * 1e9
 let n_ns = t_n * 1e9
@@ -67,19 +74,18 @@ let m21_ns = t_m21 * 1e9
 meas tran vddp_m1 find v(xcore.vddp) at=$&t_m1
 meas tran vddp_m21 find v(xcore.vddp) at=$&t_m21
 meas tran vddp_n find v(xcore.vddp) at=$&t_n
+meas tran vddp_m find v(xcore.vddp) at=$&t_m
 let vdd_v = mean(v(vdd))
 let vddp_short_at_hold_mv = 1000 * (vdd_v - vddp_m1)
 let vddp_short_at_hold2_mv = 1000 * (vdd_v - vddp_m21)
 
 * wake-up rush: the core's peak supply current from M to 30 ns after M+1 (trickle header, then main header)
 let t_rush_end = t_m1 + 30e-9
-meas tran rush_peak max i(vcore) from=$&t_m to=$&t_rush_end
-meas tran rush_min min i(vcore) from=$&t_m to=$&t_rush_end
-let rush_ma = 1000 * max(abs(rush_peak), abs(rush_min))
+let wr1 = (time ge t_m) * (time le t_rush_end)
+let rush_ma = 1000 * vecmax(abs(i(vcore)) * wr1)
 let t_rush2_end = t_m21 + 30e-9
-meas tran rush2_peak max i(vcore) from=$&t_m2 to=$&t_rush2_end
-meas tran rush2_min min i(vcore) from=$&t_m2 to=$&t_rush2_end
-let rush2_ma = 1000 * max(abs(rush2_peak), abs(rush2_min))
+let wr2 = (time ge t_m2) * (time le t_rush2_end)
+let rush2_ma = 1000 * vecmax(abs(i(vcore)) * wr2)
 
 * Lines that must stay still: every rwl, wwl and foot gate r (xschem's net3 of wl_driver) at 0, every rwlb at
 * vdd, in two windows with no access: from 20 ns before M to 90 ns after M+1 (the first access strobe rises
@@ -103,7 +109,7 @@ let still_mv = max(still_mv, 1000 * vecmax(v(xcore.wwl_rep) * win))
 let still_mv = max(still_mv, 1000 * vecmax(v(xcore.wl_dummy) * win))
 let still_mv = max(still_mv, 1000 * vecmax((v(vdd) - v(xcore.rwlb_rep)) * win))
 let line_move_mv = still_mv
-print m_ns m1_ns n_ns m2_ns m21_ns vddp_short_at_hold_mv vddp_short_at_hold2_mv vddp_n rush_ma rush2_ma line_move_mv
+print vddp_m m_ns m1_ns n_ns m2_ns m21_ns vddp_short_at_hold_mv vddp_short_at_hold2_mv vddp_n rush_ma rush2_ma line_move_mv
 rusage time
 .endc
 .end
