@@ -155,3 +155,15 @@ wordline current is an estimate too.
 The build must then show by transients: entry and exit at ff_hot and ss_cold with no wordline or rwlb
 movement over 10 mV, vddp restored within the clock before hold falls, the wake-up rush at ff_hot, acc to rwl
 at ss_cold under 8 ns with the header, and the standby bench at ff_hot.
+| wake at ss_cold: words read back (rows 6 and 9, after the reset wake and after a two-clock sleep) | wake_bits_ok 64 of 64 | `signoff sim signoff/yarrow.toml wake --corner ss_cold -j 1` (about 15 min) |
+| wake at ss_cold: vddp under vdd as hold falls, first and second wake | 9.5 mV, 9.7 mV | same run |
+| wake at ss_cold: largest movement of any rwl, wwl, foot gate or rwlb (entry and both exits) | 0.36 mV (limit 10) | same run |
+| wake at ss_cold: peak core current from slp's fall to 30 ns after hold's | 0.63 mA, 0.61 mA | same run |
+
+Not shown yet: the wake from a collapsed rail. In that run vddp was 1.344 V just before slp fell (vddp_m):
+with uic the logic's bridges and buffers take the first nanoseconds to raise hold, and the initial conditions
+given to them did not stop the main header from charging the rail then (notes/wake_bench_uic_start.md). So
+the figures above are a wake from a rail near the supply; the trickle header's charge from 0 V, and the rush
+that it is there to bound, are not measured. Not run: the wake bench at ff_hot, the decoder and timer_order
+benches at ss_cold with the header, the margin bench at tt, the active bench, replica_write. The macro at
+fs_cold was started and its figures are in the report of the run if it ended.
