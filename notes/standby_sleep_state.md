@@ -165,5 +165,10 @@ with uic the logic's bridges and buffers take the first nanoseconds to raise hol
 given to them did not stop the main header from charging the rail then (notes/wake_bench_uic_start.md). So
 the figures above are a wake from a rail near the supply; the trickle header's charge from 0 V, and the rush
 that it is there to bound, are not measured. Not run: the wake bench at ff_hot, the decoder and timer_order
-benches at ss_cold with the header, the margin bench at tt, the active bench, replica_write. The macro at
-fs_cold was started and its figures are in the report of the run if it ended.
+benches at ss_cold with the header, the margin bench at tt, the active bench, replica_write.
+
+| figure | value | command |
+|---|---|---|
+| macro at fs_cold (1.4 V, -40 C): bits_ok, access_ns, ready_clocks, cal_f1, cal_f0, cal_code | 512, 6.085 ns, 27, 0, 32, 16 | `signoff sim signoff/yarrow.toml macro --corner fs_cold --at vdd=1.4 --at temp=-40 -j 1` (37 min, 3.9 GB) |
+| macro at fs_cold, write release after wordline, precharge after wordline | 1.433 ns, 0.916 ns | same run |
+| fault ladder_on_in_sleep (tests/faults/ladder_on_in_sleep.patch on a copy): standby at ff_hot | 23.75 uA, limit 3: caught | the standby command above, on the patched copy |
