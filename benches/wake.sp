@@ -33,7 +33,8 @@ xcore acc a0 a1 a2 a3 rd wr rep
 
 * The logic's sleep outputs start where the power-on registers put them, slp and hold high: their bridges, the
 * buffers' inner nodes and the pins, since uic would otherwise start them at 0 V and the main header would
-* charge vddp in the first nanoseconds. vddp_m, printed below, is the rail just before slp falls.
+* charge vddp in the first nanoseconds. vddp_m, printed below, is the rail just before slp falls; at ss_cold it
+* was still 1.34 V, so these conditions do not yet give a collapsed rail (notes/wake_bench_uic_start.md).
 .ic v(xlogic.bridge_hold)={vdd} v(xlogic.xhold.a_27_47#)=0 v(hold)={vdd}
 .ic v(xlogic.bridge_slp)={vdd} v(xlogic.xslp.a_27_47#)=0 v(slp)={vdd}
 
