@@ -43,12 +43,13 @@ logic-sim:
 	vvp -n $(LOGIC_BUILD)/tb_yarrow_ctrl.vvp | tee $(LOGIC_BUILD)/tb_yarrow_ctrl.log
 	@grep -q '^[0-9]* passed, 0 failed' $(LOGIC_BUILD)/tb_yarrow_ctrl.log
 	$(IVERILOG) -o $(LOGIC_BUILD)/tb_macro_seq.vvp $(COSIM_SOURCES) rtl/tb/core_model.sv rtl/tb/tb_macro_seq.sv
-	@for mode in 0 1 2 3; do \
+	@for mode in 0 1 2 3 5; do \
 	  vvp -n $(LOGIC_BUILD)/tb_macro_seq.vvp +mode=$$mode > $(LOGIC_BUILD)/tb_macro_seq_$$mode.log || exit 1; \
 	  echo "sequencer mode $$mode:" $$(grep -v -e finish -e '^VCD' $(LOGIC_BUILD)/tb_macro_seq_$$mode.log); \
 	done
 	@grep -q '^bits_ok = 512$$' $(LOGIC_BUILD)/tb_macro_seq_0.log
 	@grep -q '^wrong_bits = 0$$' $(LOGIC_BUILD)/tb_macro_seq_1.log
+	@for mode in 0 1 2 3 5; do grep -q '^unpowered_accesses = 0$$' $(LOGIC_BUILD)/tb_macro_seq_$$mode.log || { echo "mode $$mode: an access while asleep"; exit 1; }; done
 	@! grep -q '^timeout' $(LOGIC_BUILD)/tb_macro_seq_*.log
 
 # vlnggen names the library after the .v top and writes into the current folder

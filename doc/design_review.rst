@@ -175,8 +175,20 @@ Review of the first landing
        CI log.
    * - F3
      - Standby 13.14 uA at ff_hot; the periphery leaks about 90% of it.
-     - Not yet mended; the pending reason now names the periphery.
-     - ``signoff sim ... standby --corner ff_hot``: 12.21 uA, the same with the clock running, stopped low and stopped high (``notes/standby_periphery_leakage.md``). Pending (``yarrow:spec:standby_current``).
+     - A gated periphery rail vddp behind two pfet_01v8_hvt headers (400 um main, 8 um trickle that charges
+       the rail a clock first), clamps on hold for every rwl, wwl and read-foot gate, pchb and the q
+       outputs; the read feet stay high through their keeper on vdd; the cells, precharge, string and tree
+       stay on vdd. slp and hold come from yarrow_ctrl registers; reset puts the core to sleep. Proposed with
+       operating points at ff_hot (``notes/standby_sleep_state.md``), read by one reviewer who had no part
+       in it before it was built (``notes/standby_sleep_state_review.md``: S3-1 the benches that place the
+       changed blocks directly, S3-2 a wake from a collapsed rail, S3-3 hold's load on its buffer); S3-1
+       and S3-3 are answered, S3-2 is pending (``wake_from_collapsed_rail``). The operating points showed
+       that G3's figure for the 16 um foot (about 2.2 uA) is about 100 times too high: the off PMOS
+       pull-ups carried the leakage.
+     - ``signoff sim ... standby --corner ff_hot``: 1.347 uA with the clock running, 1.194 and 1.152 uA
+       with it stopped low and high (limit 3 uA). Macro at ss_cold and fs_cold with the sleep state: 512
+       bits, read access 7.73 and 6.09 ns, ready after 27 clocks. Wake bench at ss_cold: all 64 bits read
+       back after two wakes, no line moves more than 0.4 mV. The fault "ladder on in sleep" gives 23.75 uA.
    * - F4
      - A read may flip the cell it reads, and no bench reads a row twice.
      - The margin bench reads its row nine times a sample (two words, seven offset reads) and saves the stored
