@@ -161,8 +161,9 @@ Review of the first landing
      - Run times: macro 29.7 min at tt, 29.5 min at ss_cold and 28.8 min at fs_cold (ngspice time, three runs at once; 41.4 min at tt before bypass, with five to seven runs at once). Margin 105 to 172 s a sample. Standby 4 to 5 minutes at ff_hot, active 9 to 11 minutes at tt, beside other runs. The whole CI run's time
        is in its log. First whole CI run on a clean clone (eight runs at once): macro 35 to 38 min at the five
        corners, margin at most 3.6 min a sample, standby 4.4 min, active 11.3 min, the whole run 83 min
-       against 75: pending (``ci_time``). The macro still holds 3.8 GB a run against 3 GB: pending
-       (``macro_memory``).
+       against 75: pending (``ci_time``). Second whole CI run, with the sleep state and the sense core's
+       sign-off beside on two more jobs: macro 52 to 55 min at the five corners, over the budget again. The macro
+       holds 3.9 GB a run against 3 GB: pending (``macro_memory``).
    * - F2
      - Calibration measures nothing: f1 = 0 through the zero check, f0 = 32, the code the fixed mid-point.
      - The sense delay tracks the read current: a smaller t_s load (W 1.25), an always-on long PMOS keeper on

@@ -30,35 +30,36 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), with the logic co-simulated, from the
-first whole CI run on a clean clone (`.ci/run`, 2026-12-24, 83 minutes on 8 cores). That run ended in
-SIGNOFF FAIL: one of the 80 margin samples (tt, sample 12) gave no figure, because the measurement refused two
-offset-search decisions 0.94 mV out of order (`notes/margin_offset_inversion.md`). The measurement is mended
-and the run's 80 margin samples were read again with it; the sign-off run itself has not been repeated since.
-`signoff/pending` gives the reason for every row and part that is not met or not built yet.
+Figures from the schematic netlists, with the logic co-simulated, from the second whole CI run on a clean
+clone (`.ci/run`, 2026-12-24, 8 jobs, started 19:58 UTC) unless the run column says otherwise; where that run
+had not reached a row when this page was written, the row names the run that made its figure.
+`signoff/pending` gives the reason for every row and part that is not met or not built yet, and
+`doc/design_review.rst` the design review's findings with the runs that show them. Crossings of corners that
+no row names, and the margin with the code found at the other end of supply and temperature, are in
+`doc/crossings.rst`.
 
 | row | limit | figure | corner | status | run |
 |---|---|---|---|---|---|
 | pattern_typical | 512 bits | 512 bits | tt | met | CI run |
 | pattern | 512 bits | 512 bits | all five | met | CI run |
-| ready | at most 40 clocks | 26 clocks | all five | met | CI run |
-| read_access | at most 40 ns | 7.68 ns (6.06 ns the least) | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
-| read_margin | at least 40 mV | 218.2 mV, worst of 80 samples | fs_cold | met (signoff sim at all five corners); whole sign-off to be repeated | `signoff sim -j 8 signoff/yarrow.toml margin` after the mended measurement |
-| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
-| standby_current | at most 3 uA | 12.21 uA | ff_hot | pending (missed) | CI run |
-| supply_current | at most 100 uA | 60.23 uA | tt | met | CI run |
-| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | CI run |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | 66.0 mV (ff_hot), 57.0 (fs_cold), 50.9 (tt), 26.7 (ss_cold), 21.3 (sf_cold) | all five | missed | CI run's samples, read again |
+| ready | at most 40 clocks | 25 clocks | all five | met | CI run |
+| read_access | at most 40 ns | 7.73 ns | ss_cold | met | `signoff sim ... macro --corner ss_cold`, with the sleep state, before the sense instant's retiming |
+| read_margin | at least 40 mV | 179.9 mV without mismatch | fs_cold | met without mismatch; 16 samples a corner in CI | `signoff sim ... margin --samples 0` at all five corners |
+| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | first CI run |
+| standby_current | at most 3 uA | 1.347 uA (clock running; 1.194 and 1.152 uA stopped low and high) | ff_hot | met | `signoff sim ... standby --corner ff_hot` |
+| supply_current | at most 100 uA | 60.23 uA | tt | met | first CI run, before the sleep state |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | first CI run |
+| latch_offset (stretch) | at most 20 mV, 3 sigma | 66.0 mV (ff_hot) to 21.3 mV (sf_cold) | all five | missed | first CI run's samples |
+| sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` | CI run |
 | model, logic and flow rows | | not built yet | | pending | |
 
-Bench run times in that run (ngspice time, eight runs at once): macro 35 to 38 minutes at the five corners and
-30 to 33 minutes at the two 1.2 V points, 3.8 GB each; margin at most 3.6 minutes a sample; standby 4.4
-minutes; active 11.3 minutes; snm under a second a sample.
+Calibration now measures the read swing: in the CI run's five macro runs the replica's 1 flips at codes 7 to
+10 (cal_f1) and the code lands at 19 to 21 (`notes/sense_instant_tracking.md`). Each macro run took 52 to 55
+minutes of ngspice time with eight to twelve runs at once, against the 35-minute budget (`ci_time`).
 
-The calibration does not yet measure the read swing: it ends at code 16 in every macro run, because the read
-swing at the sense instant reaches below the reference's range (`notes/margin_calibration_clamps.md`); the
-reads still pass with 218 mV or more of margin. The design review's findings and the runs that show them are in
-`doc/design_review.rst`.
+The drawn sense core signs off alone, but the benches still simulate its schematic: extracted in the margin
+bench, its latch showed an offset that ate the margin (`notes/sense_core_extracted_in_margin.md`,
+`sense_core_in_benches`).
 
 ## Running it
 
@@ -67,8 +68,8 @@ SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE d_cosim, xschem, Verilator 
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
 pending list `signoff/pending`.
 
-Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (about 30 minutes
-with three runs at once, 3.8 GB each):
+Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (about 35 minutes
+with three runs at once, 3.9 GB each):
 
     make sim
 
@@ -77,7 +78,9 @@ Run the tests:
     python3 -m pytest -q tests
 
 `make check` builds everything, runs `signoff run` on each configuration in `signoff/` and then the tests,
-which is what `.ci/run` does on a clean clone. `make review` repeats the design review's runs.
+which is what `.ci/run` does on a clean clone. `make review` repeats the design review's runs, `make crossings`
+and `make cross-margin` the runs of `doc/crossings.rst`, and `make layout` draws the sense core into
+`build/layout/` (Magic; the GDS is never committed; plots in `doc/layout_*.png`).
 
 ## Layout of the repository
 
