@@ -172,8 +172,9 @@ Review of the first landing
        prints cal_f1 and cal_f0.
      - ``signoff sim ... margin --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0`` (schematic): swing
        624, 526, 643, 617 and 444 mV, V_lo inside the range at every corner (783 mV at sf_cold against
-       744), cal_f1 9, 8, 8, 6 and 10, cal_f0 32. The macro's cal_f1 and cal_f0 at every corner are in the
-       CI log.
+       744), cal_f1 9, 8, 8, 6 and 10, cal_f0 32. Second CI run, macro: cal_f1 9, 8, 8, 7 and 10 at tt,
+       ss_cold, ff_hot, sf_cold and fs_cold, cal_f0 32, code 19 to 21, 512 bits at each; read_margin worst
+       125.4 mV over 80 samples (fs_cold).
    * - F3
      - Standby 13.14 uA at ff_hot; the periphery leaks about 90% of it.
      - A gated periphery rail vddp behind two pfet_01v8_hvt headers (400 um main, 8 um trickle that charges
@@ -197,7 +198,8 @@ Review of the first landing
        fails the bench when a read leaves a cell on the other side of VDD/2, and prints the lowest stored 1
        and highest stored 0 seen during a read (tests in ``tests/test_margin.py``). Only columns 0 and 15
        carry a mismatch draw of their own; the group shares one.
-     - read_margin's 16 samples at every corner in CI. Without mismatch (``signoff sim ... margin --samples
+     - read_margin's 16 samples at every corner in the second CI run: no read flipped a cell in 80 samples;
+       the lowest stored 1 during a read was 982 mV (1.4 V). Without mismatch (``signoff sim ... margin --samples
        0``): a stored 1 dips to 1039 mV at ss_cold, 991 mV at sf_cold and 1067 mV at fs_cold (1.4 V), 1241 mV
        at tt; no flip.
    * - F5

@@ -43,13 +43,13 @@ no row names, and the margin with the code found at the other end of supply and 
 | pattern_typical | 512 bits | 512 bits | tt | met | CI run |
 | pattern | 512 bits | 512 bits | all five | met | CI run |
 | ready | at most 40 clocks | 25 clocks | all five | met | CI run |
-| read_access | at most 40 ns | 7.73 ns | ss_cold | met | `signoff sim ... macro --corner ss_cold`, with the sleep state, before the sense instant's retiming |
-| read_margin | at least 40 mV | 179.9 mV without mismatch | fs_cold | met without mismatch; 16 samples a corner in CI | `signoff sim ... margin --samples 0` at all five corners |
-| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | first CI run |
-| standby_current | at most 3 uA | 1.347 uA (clock running; 1.194 and 1.152 uA stopped low and high) | ff_hot | met | `signoff sim ... standby --corner ff_hot` |
+| read_access | at most 40 ns | 6.11 ns | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
+| read_margin | at least 40 mV | 125.4 mV, worst of 80 samples (tt 215.9, ss_cold 204.0, ff_hot 195.7, sf_cold 276.2) | fs_cold | met; no read flipped a cell (lowest stored 1 during a read 982 mV) | CI run |
+| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
+| standby_current | at most 3 uA | 1.340 uA (clock running; 1.150 uA stopped high) | ff_hot | met | CI run |
 | supply_current | at most 100 uA | 60.23 uA | tt | met | first CI run, before the sleep state |
 | pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | first CI run |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | 66.0 mV (ff_hot) to 21.3 mV (sf_cold) | all five | missed | first CI run's samples |
+| latch_offset (stretch) | at most 20 mV, 3 sigma | offsets of -14.7 to 63.2 mV over the 80 samples | all five | missed | CI run |
 | sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` | CI run |
 | model, logic and flow rows | | not built yet | | pending | |
 
