@@ -113,7 +113,9 @@ xgate_p r9 gate_p xcolumn0.rbl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.
 .ic v(xreplica.xcell14.q)=0 v(xreplica.xcell14.qb)={vdd} v(xreplica.xcell15.q)=0 v(xreplica.xcell15.qb)={vdd}
 .ic v(q0)=0 v(xcolumn0.xsense.qb)={vdd} v(qr)=0 v(xreplica.xsense.qb)={vdd}
 
-.options klu
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last evaluation; the
+* time steps stay as they are (notes/macro_bench_time.md, notes/ci_schedule.md)
+.options klu bypass=1
 * the read row's stored nodes (column 0, the group of columns 1 to 14, column 15): yarrow.margin fails the
 * bench if any read leaves a cell on the other side of VDD/2, and prints the lowest 1 and highest 0 a read leaves
 .save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q)

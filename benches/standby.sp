@@ -30,7 +30,9 @@ xcore acc a0 a1 a2 a3 rd wr rep
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qr vdd_core 0 yarrow_core
 
-.options klu
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last evaluation; the
+* time steps stay as they are (notes/macro_bench_time.md, notes/ci_schedule.md)
+.options klu bypass=1
 .save v(vdd) v(clk) v(acc) v(lad_en) i(vcore)
 
 .control

@@ -1,0 +1,39 @@
+# CI over its 120 minutes: the macro's last runs wait for the margin samples
+
+Seen: the CI run of the landing machine stopped at its 120-minute limit. `signoff run signoff/yarrow.toml` took
+7,149 s (spec 6,787 s, then the planted standby fault 314 s), and the decoder bench that came after it was cut
+off. Its log of run times (longest run of each bench at each corner): macro 2,958 to 3,239 s at the five
+corners, 2,326 and 2,454 s at the two 1.2 V points, margin 236 to 298 s a sample, active 1,105 s, standby 299 s.
+
+Cause: signoff queues runs in the order of the limits file's rows. The five macro corners start at once with
+three margin samples beside them; the 80 samples outlast the macro runs (about 270 job-minutes on three cores,
+then the rest on eight); standby, active and the two 1.2 V macro points start only when the samples are done,
+and the 1.2 V points then run alone for about 40 minutes. The drawn sense core's sign-off ran beside on two
+more jobs for the first 15 to 17 minutes, so ten runs shared eight cores. In that CI run's folders the run
+folders of standby, active and both 1.2 V points were opened within one second of each other, 17 minutes after
+the last macro corner ended.
+
+Measured here (copies of the decks signoff wrote, the first 1.5 us of the macro at tt, ngspice time):
+- one run alone 155 s (9,667 iterations, 1,966 accepted and 609 rejected timepoints, 3.70 GB);
+- four at once 144 to 150 s each; five macro runs with three margin samples beside them 196 to 207 s each,
+  so eight runs at once cost about 1.3 times the time of one;
+- itl4 = 40 in place of 10: the same 9,667 iterations and 609 rejected timepoints, so the rejections come from
+  the truncation-error test, not from Newton failures (a probe only; the benches keep ngspice's defaults);
+- `tran 10n` in place of `5n` (a 10 ns largest step): 1,853 accepted timepoints against 1,966, 6% fewer; left
+  as it is.
+- a deck of one kit nfet holds 26 MB, 500 hold 404 MB (the same with 500 different widths), 1,000 hold 783 MB:
+  about 0.76 MB an instance. The kit's nfet subcircuit holds 48 model bins whose parameters depend on the
+  instance's size, which is the likely reason. A macro run's 4,942 kit devices hold 3.7 to 3.8 GB (VmRSS
+  3.80 GB). Seven runs at once (five corners and the two 1.2 V points) need about 27 GB against the
+  machine's 23 GB.
+
+Fix (attempt of this run): .ci/run starts the macro's configuration alone on all the jobs. The sense core's
+sign-off and the decoder bench start when signoff opens the run folder of a 1.2 V macro point (or when the
+macro's sign-off ends), each on a third of the jobs, so they fill the cores that the last four large runs leave
+idle instead of slowing the five macro corners. The margin, standby and active benches turn on device bypass
+as the macro bench does (the time steps stay as they are; see macro_bench_time.md).
+
+Still open: the macro runs over its 35-minute budget and holds 3.8 GB against 3 GB (`ci_time`,
+`macro_memory`). With five large runs at most at once, the whole sign-off takes at least one macro run at
+the corners plus one at 1.2 V, about 80 minutes here; only a macro run of 3 GB or less lets all seven start
+together.
