@@ -49,6 +49,7 @@ logic-sim:
 	done
 	@grep -q '^bits_ok = 512$$' $(LOGIC_BUILD)/tb_macro_seq_0.log
 	@grep -q '^wrong_bits = 0$$' $(LOGIC_BUILD)/tb_macro_seq_1.log
+	@grep -q '^wrong_bits = 0$$' $(LOGIC_BUILD)/tb_macro_seq_5.log
 	@for mode in 0 1 2 3 5; do grep -q '^unpowered_accesses = 0$$' $(LOGIC_BUILD)/tb_macro_seq_$$mode.log || { echo "mode $$mode: an access while asleep"; exit 1; }; done
 	@! grep -q '^timeout' $(LOGIC_BUILD)/tb_macro_seq_*.log
 

@@ -51,6 +51,10 @@ module tb_macro_seq;
     if ($test$plusargs("loopback")) core.loopback = 1'b1;
     if (!$value$plusargs("threshold=%d", core.threshold_high)) core.threshold_high = 20;
     core.threshold_low = 40;
+    // wake: the deck's start (benches/wake_start.sp) holds the checkerboard, 0xAAAA in even rows and 0x5555
+    // in odd rows, and no write comes before the reads; the behavioural array starts the same way
+    if (mode == 3'd5)
+      for (int row = 0; row < 16; row++) core.mem[row] = (row % 2 == 0) ? 16'hAAAA : 16'h5555;
     // clock edges at 50 ns + 100 ns * n, as in the decks
     repeat (timeout_clocks) @(posedge clk);
     $display("timeout");
