@@ -52,7 +52,8 @@ First review
        ``--corner ss_cold,fs_cold``): write enable falls 0.94, 1.69 and 1.48 ns after the write wordline,
        and the precharge turns on 0.58, 1.09 and 0.92 ns after the read wordline (tt, ss_cold, fs_cold); at
        1.2 V, tt, 0 and 70 C: 2.19 and 2.14 ns, and 1.46 and 1.40 ns. ``signoff sim ... timer_order --corner
-       tt,ss_cold,fs_cold``: 0.97, 1.75 and 1.52 ns, and 0.57, 1.09 and 0.92 ns.
+       tt,ss_cold,fs_cold``: 0.97, 1.75 and 1.52 ns, and 0.57, 1.09 and 0.92 ns (an earlier run, before the
+       wire loads, the sense instant's retune and the gated rail); at tt after them 0.930 and 0.558 ns.
    * - R5
      - Latch kickback reaches the shared reference while another latch is still deciding, and differs between
        calibration (no row read) and use.
@@ -71,8 +72,11 @@ First review
        timing.
      - High
      - Read stack 0.5/2 um per device; sae timed by a replica of the read stack from the dummy wordline.
-     - ``signoff sim ... timer_order --corner tt,ss_cold,fs_cold``: swing at sae 863, 775 and 645 mV. The
-       swing is now too large for the reference's range (F2 below).
+     - ``signoff sim ... timer_order --corner tt,ss_cold,fs_cold``: swing at sae 863, 775 and 645 mV, before
+       the sense instant's retune (F2 below). The swing of a real column comes from the margin bench (624 mV
+       at tt): timer_order's read bitlines carry one cell, the precharge and the wire only, with no latch and
+       none of the other cells' read ports, so its swing (1,333 mV at tt now) is not a column's
+       (pending, ``timer_order_loads``).
    * - R8
      - A standard transmission gate passes no tap below about 0.92 V at 1.4 V, -40 C, and five in series
        settle too slowly.
@@ -216,7 +220,9 @@ Review of the first landing
        uniquely against the earlier netlists); ref_string and ref_tree are written by
        ``scripts/gen_ref_string.py`` and ``scripts/gen_ref_tree.py`` and say so, checked by
        ``tests/test_ref_schematics.py``. Inner nets that benches probe keep a name label on their wire.
-     - Reading the schematics. rw_timer, dec_nand2, dec_inv and write_driver_x16 are still label grids.
+     - Reading the schematics. rw_timer, dec_nand2, dec_inv and write_driver_x16 are drawn with wires as well;
+       their netlists from xschem equal the earlier ones line for line (netgen: the circuits match uniquely).
+       Every leaf is now drawn with wires.
    * - F7
      - A script composed its own margin deck beside signoff.
      - The script is gone; the margin bench is a signoff bench and one sample runs with ``signoff sim``.
