@@ -34,7 +34,11 @@ xcore acc a0 a1 a2 a3 rd wr rep
 .control
 set num_threads=1
 * the sequencer checks the last read at edge 18 and prints its counts at edge 19
-tran 5n 1.96u
+* uic: the run starts from the initial conditions (the array's words and the latches set by active_start.sp,
+* every other node at 0 V, the supplies at full value from the first step) in place of an operating point,
+* which took about 500 s of the run (notes/ci_schedule.md); the rail, the ladder and vref settle in the two
+* clocks before the first access, outside the current's window
+tran 5n 1.96u uic
 rusage all
 let half = v(vdd)[0] / 2
 
@@ -65,7 +69,7 @@ if idle_before > half or idle_after > half
   echo "active: an access outside edges 2 to 17"
   quit 1
 end
-* the logic starts after the operating point, so the ladder turns on at the start and vref has two clocks
+* the ladder turns on in the first nanoseconds of the run, so vref has two clocks before the first access
 if ladder_on > 100e-9 or ladder < half
   echo "active: the ladder was off in the window"
   quit 1
