@@ -167,7 +167,15 @@ Review of the first landing
        corners, margin at most 3.6 min a sample, standby 4.4 min, active 11.3 min, the whole run 83 min
        against 75: pending (``ci_time``). Second whole CI run, with the sleep state and the sense core's
        sign-off beside on two more jobs: macro 52 to 55 min at the five corners, over the budget again. The macro
-       holds 3.9 GB a run against 3 GB: pending (``macro_memory``).
+       holds 3.8 GB a run against 3 GB: pending (``macro_memory``). The landing machine's run stopped at
+       its 120 minutes (the macro's sign-off 7,149 s). Third attempt (``notes/ci_schedule.md``): the sense
+       core's sign-off and the decoder bench run beside the macro's last four runs instead of the first
+       five, and margin, standby and active use device bypass (margin 158 s against 199 s for one sample
+       side by side, the same timepoints, figures within 1 mV); whole CI run on a clean clone of
+       2026-12-25: 6,507 s, macro 48 to 51 min at the corners and 42 to 45 min at 1.2 V, margin at most
+       4.0 min a sample, standby 6.1 min; the active bench timed out (20 min) in its operating point and
+       now starts from initial conditions (8.5 min alone, 61.16 uA). Still over the budgets: pending
+       (``ci_time``).
    * - F2
      - Calibration measures nothing: f1 = 0 through the zero check, f0 = 32, the code the fixed mid-point.
      - The sense delay tracks the read current: a smaller t_s load (W 1.25), an always-on long PMOS keeper on

@@ -30,9 +30,8 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-Figures from the schematic netlists, with the logic co-simulated, from the second whole CI run on a clean
-clone (`.ci/run`, 2026-12-24, 8 jobs, started 19:58 UTC) unless the run column says otherwise; where that run
-had not reached a row when this page was written, the row names the run that made its figure.
+Figures from the schematic netlists, with the logic co-simulated, from the whole CI run on a clean clone of
+2026-12-25 (`.ci/run`, 8 jobs, started 00:20 UTC) unless the run column says otherwise.
 `signoff/pending` gives the reason for every row and part that is not met or not built yet, and
 `doc/design_review.rst` the design review's findings with the runs that show them. Crossings of corners that
 no row names, and the margin with the code found at the other end of supply and temperature, are in
@@ -43,22 +42,26 @@ no row names, and the margin with the code found at the other end of supply and 
 | pattern_typical | 512 bits | 512 bits | tt | met | CI run |
 | pattern | 512 bits | 512 bits | all five | met | CI run |
 | ready | at most 40 clocks | 25 clocks | all five | met | CI run |
-| read_access | at most 40 ns | 6.11 ns | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
-| read_margin | at least 40 mV | 125.4 mV, worst of 80 samples (tt 215.9, ss_cold 204.0, ff_hot 195.7, sf_cold 276.2) | fs_cold | met; no read flipped a cell (lowest stored 1 during a read 982 mV) | CI run |
+| read_access | at most 40 ns | 6.107 ns (sf_cold 5.325, fs_cold 4.867) | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
+| read_margin | at least 40 mV | 126.1 mV, worst of 80 samples (tt 217.8, ss_cold 205.5, ff_hot 194.6, sf_cold 275.0) | fs_cold | met; no read flipped a cell (lowest stored 1 during a read 982 mV) | CI run |
 | hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
-| standby_current | at most 3 uA | 1.340 uA (clock running; 1.150 uA stopped high) | ff_hot | met | CI run |
-| supply_current | at most 100 uA | 60.23 uA | tt | met | first CI run, before the sleep state |
-| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | first CI run |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | offsets of -14.7 to 63.2 mV over the 80 samples | all five | missed | CI run |
+| standby_current | at most 3 uA | 1.337 uA (clock running; 1.154 uA stopped high, 1.195 uA stopped low) | ff_hot | met | CI run |
+| supply_current | at most 100 uA | 61.16 uA | tt | met | `signoff sim signoff/yarrow.toml active --corner tt`, 2026-12-25, after the bench's start from initial conditions (in the CI run the bench timed out in its operating point) |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | CI run |
+| latch_offset (stretch) | at most 20 mV, 3 sigma | 3 sigma of 21.0 (sf_cold) to 80.1 mV (ff_hot) over 16 samples a corner | all five | missed | CI run |
 | sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` | CI run |
 | model, logic and flow rows | | not built yet | | pending | |
 
-Calibration now measures the read swing: in the CI run's five macro runs the replica's 1 flips at codes 7 to
-10 (cal_f1) and the code lands at 19 to 21 (`notes/sense_instant_tracking.md`). Each macro run took 52 to 55
-minutes of ngspice time with eight to twelve runs at once, against the 35-minute budget (`ci_time`).
+Calibration measures the read swing: in the CI run's five macro runs the replica's 1 flips at codes 7 to 10
+(cal_f1) and the code lands at 19 to 21 (`notes/sense_instant_tracking.md`). The decoder bench raised exactly
+the addressed row at all five corners (wrong_rows 0). The CI run took 6,507 s: each macro run 48 to 51
+minutes at the corners and 42 to 45 at 1.2 V against the 35-minute budget, because a run holds 3.8 GB and at
+most five fit at once (`ci_time`, `macro_memory`, `notes/ci_schedule.md`).
 
-The drawn sense core signs off alone, but the benches still simulate its schematic: extracted in the margin
-bench, its latch showed an offset that ate the margin (`notes/sense_core_extracted_in_margin.md`,
+The drawn sense core signs off alone, but the benches still simulate its schematic. Extracted in the margin
+bench (third attempt, with the bench's other latch fronts given the drawn latch's wire loads), it gave read
+margins of 122.6 to 288.4 mV without mismatch and 101.6 to 103.5 mV over four samples at fs_cold; the macro
+and the 80 margin samples have not run with it (`notes/sense_core_extracted_in_margin.md`,
 `sense_core_in_benches`).
 
 ## Running it
@@ -69,7 +72,7 @@ run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every 
 pending list `signoff/pending`.
 
 Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (about 35 minutes
-with three runs at once, 3.9 GB each):
+with three runs at once, 3.8 GB each):
 
     make sim
 

@@ -33,7 +33,19 @@ macro's sign-off ends), each on a third of the jobs, so they fill the cores that
 idle instead of slowing the five macro corners. The margin, standby and active benches turn on device bypass
 as the macro bench does (the time steps stay as they are; see macro_bench_time.md).
 
+Result (whole CI run on a clean clone, 2026-12-25 from 00:20 UTC, 8 jobs): 6,507 s. Macro 2,883 to 3,031 s at
+the five corners and 2,520 and 2,689 s at 1.2 V, margin 179 to 242 s a sample (80), snm about 1 s, standby
+365 s, decoder 136 to 182 s a corner, the sense core's 80 runs 21 to 40 s each; its sign-off started at
+3,648 s, when the 1.2 V points did. The five macro corners ended near 3,000 s, the last margin samples
+and snm about 650 s later. The active bench timed out: its operating point alone took about 600 s, and its
+transient had not ended at the bench's 20 minutes (signoff: no value, so the row failed and the run ended
+SIGNOFF FAIL).
+
+Fix: the active bench starts from initial conditions as the macro does (active_start.sp holds the array's
+words and the latches; every other node starts at 0 V and settles in the two clocks before the first access,
+outside the current's window): 8.5 minutes alone at tt, 61.16 uA, all 128 bits read right.
+
 Still open: the macro runs over its 35-minute budget and holds 3.8 GB against 3 GB (`ci_time`,
 `macro_memory`). With five large runs at most at once, the whole sign-off takes at least one macro run at
-the corners plus one at 1.2 V, about 80 minutes here; only a macro run of 3 GB or less lets all seven start
+the corners plus one at 1.2 V, 90 minutes or more here; only a macro run of 3 GB or less lets all seven start
 together.
