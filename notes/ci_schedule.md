@@ -33,7 +33,8 @@ macro's sign-off ends), each on a third of the jobs, so they fill the cores that
 idle instead of slowing the five macro corners. The margin, standby and active benches turn on device bypass
 as the macro bench does (the time steps stay as they are; see macro_bench_time.md).
 
-Result (whole CI run on a clean clone, 2026-12-25 from 00:20 UTC, 8 jobs): 6,507 s. Macro 2,883 to 3,031 s at
+Result (whole CI run on a clean clone, 2026-12-25 from 00:20 UTC, 8 jobs; builds and short simulations of
+other work at the lowest priority ran on the machine beside it): 6,507 s. Macro 2,883 to 3,031 s at
 the five corners and 2,520 and 2,689 s at 1.2 V, margin 179 to 242 s a sample (80), snm about 1 s, standby
 365 s, decoder 136 to 182 s a corner, the sense core's 80 runs 21 to 40 s each; its sign-off started at
 3,648 s, when the 1.2 V points did. The five macro corners ended near 3,000 s, the last margin samples
