@@ -174,8 +174,9 @@ Review of the first landing
        side by side, the same timepoints, figures within 1 mV); whole CI run on a clean clone of
        2026-12-25: 6,507 s, macro 48 to 51 min at the corners and 42 to 45 min at 1.2 V, margin at most
        4.0 min a sample, standby 6.1 min; the active bench timed out (20 min) in its operating point and
-       now starts from initial conditions (8.5 min alone, 61.16 uA). Still over the budgets: pending
-       (``ci_time``).
+       now starts from initial conditions (8.5 min alone, 61.16 uA). The next whole CI run, green: 5,552 s,
+       macro 45 to 47 min at the corners and 34 to 36 min at 1.2 V, margin at most 3.3 min a sample, active
+       8.7 min, standby 3.8 min. Still over the budgets: pending (``ci_time``).
    * - F2
      - Calibration measures nothing: f1 = 0 through the zero check, f0 = 32, the code the fixed mid-point.
      - The sense delay tracks the read current: a smaller t_s load (W 1.25), an always-on long PMOS keeper on

@@ -31,7 +31,8 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 ## Results
 
 Figures from the schematic netlists, with the logic co-simulated, from the whole CI run on a clean clone of
-2026-12-25 (`.ci/run`, 8 jobs, started 00:20 UTC) unless the run column says otherwise.
+2026-12-25 (`.ci/run`, 8 jobs, started 02:25 UTC, green); the run before it, from 00:20 UTC, gave the same
+figures for every row it measured.
 `signoff/pending` gives the reason for every row and part that is not met or not built yet, and
 `doc/design_review.rst` the design review's findings with the runs that show them. Crossings of corners that
 no row names, and the margin with the code found at the other end of supply and temperature, are in
@@ -46,7 +47,7 @@ no row names, and the margin with the code found at the other end of supply and 
 | read_margin | at least 40 mV | 126.1 mV, worst of 80 samples (tt 217.8, ss_cold 205.5, ff_hot 194.6, sf_cold 275.0) | fs_cold | met; no read flipped a cell (lowest stored 1 during a read 982 mV) | CI run |
 | hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
 | standby_current | at most 3 uA | 1.337 uA (clock running; 1.154 uA stopped high, 1.195 uA stopped low) | ff_hot | met | CI run |
-| supply_current | at most 100 uA | 61.16 uA | tt | met | `signoff sim signoff/yarrow.toml active --corner tt`, 2026-12-25, after the bench's start from initial conditions (in the CI run the bench timed out in its operating point) |
+| supply_current | at most 100 uA | 61.16 uA | tt | met | CI run (the bench now starts from initial conditions; in the run before, its operating point made it time out) |
 | pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | CI run |
 | latch_offset (stretch) | at most 20 mV, 3 sigma | 3 sigma of 21.0 (sf_cold) to 80.1 mV (ff_hot) over 16 samples a corner | all five | missed | CI run |
 | sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` | CI run |
@@ -54,9 +55,10 @@ no row names, and the margin with the code found at the other end of supply and 
 
 Calibration measures the read swing: in the CI run's five macro runs the replica's 1 flips at codes 7 to 10
 (cal_f1) and the code lands at 19 to 21 (`notes/sense_instant_tracking.md`). The decoder bench raised exactly
-the addressed row at all five corners (wrong_rows 0). The CI run took 6,507 s: each macro run 48 to 51
-minutes at the corners and 42 to 45 at 1.2 V against the 35-minute budget, because a run holds 3.8 GB and at
-most five fit at once (`ci_time`, `macro_memory`, `notes/ci_schedule.md`).
+the addressed row at all five corners (wrong_rows 0). The CI run took 5,552 s (92.5 minutes): each macro run 45 to 47
+minutes at the corners and 34 to 36 at 1.2 V against the 35-minute budget, margin at most 3.3 minutes a
+sample, active 8.7 and standby 3.8 minutes. A macro run holds 3.8 GB and at most five fit at once, so the
+whole run stays over its 75-minute budget (`ci_time`, `macro_memory`, `notes/ci_schedule.md`).
 
 The drawn sense core signs off alone, but the benches still simulate its schematic. Extracted in the margin
 bench (third attempt, with the bench's other latch fronts given the drawn latch's wire loads), it gave read

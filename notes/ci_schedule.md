@@ -46,6 +46,11 @@ Fix: the active bench starts from initial conditions as the macro does (active_s
 words and the latches; every other node starts at 0 V and settles in the two clocks before the first access,
 outside the current's window): 8.5 minutes alone at tt, 61.16 uA, all 128 bits read right.
 
+The next whole CI run on a clean clone (2026-12-25 from 02:25 UTC, nothing else running): 5,552 s, SIGNOFF OPEN
+for the macro (every row built is met) and SIGNOFF PASS for the sense core. Macro 2,676 to 2,833 s at the
+corners and 2,049 and 2,187 s at 1.2 V, margin 147 to 198 s a sample, active 521 s, standby 230 s, decoder
+101 to 128 s; the last four large runs started at 3,228 s, about 6 minutes after the last macro corner.
+
 Still open: the macro runs over its 35-minute budget and holds 3.8 GB against 3 GB (`ci_time`,
 `macro_memory`). With five large runs at most at once, the whole sign-off takes at least one macro run at
 the corners plus one at 1.2 V, 90 minutes or more here; only a macro run of 3 GB or less lets all seven start
