@@ -273,9 +273,6 @@ LEAF_OF = {
                                                     "MIN", "MT")},
         "MR3_IN": ("sense_latch", "MR3"), "MR4_IN": ("sense_latch", "MR4"), "MR12": ("sense_latch", "MR1"),
     },
-    "margin_latch_control": {name: ("sense_latch", name) for name in (
-        "MPE", "MNE", "MPSA", "MPSB", "MNSA", "MNSB", "MPS", "MNS", "MPD", "MND", "MPTA", "MPTB", "MNTA", "MNTB",
-        "MPL", "MNL", "MPM", "MNM")},
 }
 
 
@@ -290,7 +287,7 @@ def leaf_devices(cell):
 
 
 def bench_copies():
-    """{subcircuit: {name: (model, W, L)}} of the devices in the bench's column group and latch control."""
+    """{subcircuit: {name: (model, W, L)}} of the devices in the bench's column group."""
     text = (ROOT / "benches" / "margin_columns.sp").read_text().replace("\n+", " ")
     copies = {}
     for cell, body in re.findall(r"(?ms)^\.subckt (\S+).*?\n(.*?)^\.ends", text):

@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM sense latch} 0 -1160 0 0 0.5 0.5 {}
-T {q = 1 when inp < inn. Both inputs are sampled alike: while sae is low, inp onto vp and inn onto vn.
-sae high: the switches open, then the tail turns on; sae low: the tail turns off and the resets
-restore x, y and cs before the switches close, so the input pair returns its charge to vp and vn.} 0 -1110 0 0 0.2 0.2 {}
-T {phases: son (switches on) = nor(sae, tld); tl (tail and resets) = nor(saeb, sond).
-sae rise: the switches open, then tl rises two gates later (ss_cold: son 0.23 ns, tl 0.72 ns after sae).
-sae fall: tl falls first; son returns two inverters and a NOR later, once x, y and cs are reset.
-The tl NOR drives the tail, four resets and the compensation capacitors.} 300 -1010 0 0 0.15 0.15 {}
+T {StrongARM sense latch} 0 -680 0 0 0.5 0.5 {}
+T {q = 1 when inp < inn. Both inputs are sampled alike: while son is high, inp onto vp and inn onto vn.
+son low: the switches open, then tl turns the tail on; tl low: the tail turns off and the resets
+restore x, y and cs before the switches close, so the input pair returns its charge to vp and vn.} 0 -630 0 0 0.2 0.2 {}
+T {son, sonb and tl come from sense_timer, shared by every latch on vref, so all
+switches open on the same edges: sae rise opens the switches, then tl starts the tail;
+sae fall stops the tail, and the switches close once x, y and cs are reset.
+A latch of its own timing opened its switches a few ps off its neighbours' and took
+part of their kick on vref as offset (notes/sense_latch_shared_timing.md).} 300 -530 0 0 0.15 0.15 {}
 T {switches, matched on both inputs: the PMOS (lvt) passes the upper half of the supply,
 the NMOS the lower; the PMOS well sits on its sampled node, so no body effect at 0.7 V
-and no forward bias while on. 0.84 um keeps the charge they move small.} 120 -160 0 0 0.15 0.15 {}
+and no forward bias while on. PMOS 0.42/0.35, the least lvt device: with 0.84 um the
+17 latches kicked vref twice as far as their bitlines and offset followed it.} 120 -160 0 0 0.15 0.15 {}
 T {sample capacitors: 2.1 x 2.1 um MIM, about 10 fF each. With the gates they hold
 both inputs while the pair turns on, so its charge moves vp and vn alike and reaches
 neither vref nor the bitline. vref sees 21 to 25 fF a latch while sae is low.} 320 540 0 0 0.15 0.15 {}
@@ -31,94 +33,8 @@ PMOS 2/0.15, short for speed: the same shift on a 1.5/0.3 PMOS moved it under 1 
 T {resets: minimum size; they restore outa, outb, x and y to VDD} 700 -280 0 0 0.15 0.15 {}
 T {skewed inverters: strong NMOS, weak PMOS, so the common dip of outa and
 outb early in a decision does not reach the SR latch} 1440 -330 0 0 0.15 0.15 {}
-T {NOR SR latch: q = nor(r, qb), qb = nor(set, q); both inputs low while sae is low,
+T {NOR SR latch: q = nor(r, qb), qb = nor(set, q); both inputs low while tl is low,
 so q holds through the reset. Sized to drive buf_2 and 20 fF of wire.} 1660 -290 0 0 0.15 0.15 {}
-N 320 -660 350 -660 {}
-N 320 -690 320 -720 {}
-N 320 -540 350 -540 {}
-N 320 -510 320 -480 {}
-N 280 -660 280 -540 {}
-N 320 -630 320 -570 {}
-N 520 -750 550 -750 {}
-N 520 -780 520 -810 {}
-N 520 -660 550 -660 {}
-N 520 -540 550 -540 {}
-N 520 -510 520 -480 {}
-N 640 -540 670 -540 {}
-N 640 -510 640 -480 {}
-N 520 -720 520 -690 {}
-N 520 -630 520 -570 {}
-N 520 -600 640 -600 {}
-N 640 -600 640 -570 {}
-N 480 -750 460 -750 {}
-N 460 -750 460 -540 {}
-N 460 -540 480 -540 {}
-N 480 -660 440 -660 {}
-N 440 -660 440 -450 {}
-N 440 -450 600 -450 {}
-N 600 -450 600 -540 {}
-N 780 -660 810 -660 {}
-N 780 -690 780 -720 {}
-N 780 -540 810 -540 {}
-N 780 -510 780 -480 {}
-N 740 -660 740 -540 {}
-N 780 -630 780 -570 {}
-N 940 -660 970 -660 {}
-N 940 -690 940 -720 {}
-N 940 -540 970 -540 {}
-N 940 -510 940 -480 {}
-N 900 -660 900 -540 {}
-N 940 -630 940 -570 {}
-N 1140 -750 1170 -750 {}
-N 1140 -780 1140 -810 {}
-N 1140 -660 1170 -660 {}
-N 1140 -540 1170 -540 {}
-N 1140 -510 1140 -480 {}
-N 1260 -540 1290 -540 {}
-N 1260 -510 1260 -480 {}
-N 1140 -720 1140 -690 {}
-N 1140 -630 1140 -570 {}
-N 1140 -600 1260 -600 {}
-N 1260 -600 1260 -570 {}
-N 1100 -750 1080 -750 {}
-N 1080 -750 1080 -540 {}
-N 1080 -540 1100 -540 {}
-N 1100 -660 1060 -660 {}
-N 1060 -660 1060 -450 {}
-N 1060 -450 1220 -450 {}
-N 1220 -450 1220 -540 {}
-N 1400 -660 1430 -660 {}
-N 1400 -690 1400 -720 {}
-N 1400 -540 1430 -540 {}
-N 1400 -510 1400 -480 {}
-N 1360 -660 1360 -540 {}
-N 1400 -630 1400 -570 {}
-N 1560 -660 1590 -660 {}
-N 1560 -690 1560 -720 {}
-N 1560 -540 1590 -540 {}
-N 1560 -510 1560 -480 {}
-N 1520 -660 1520 -540 {}
-N 1560 -630 1560 -570 {}
-N 180 -600 280 -600 {}
-N 230 -600 230 -420 {}
-N 230 -420 460 -420 {}
-N 460 -420 460 -540 {}
-N 320 -600 360 -600 {}
-N 360 -600 360 -850 {}
-N 360 -850 1080 -850 {}
-N 1080 -850 1080 -750 {}
-N 640 -600 690 -600 {}
-N 690 -600 740 -600 {}
-N 780 -600 840 -600 {}
-N 840 -600 900 -600 {}
-N 940 -600 1060 -600 {}
-N 1260 -600 1320 -600 {}
-N 1320 -600 1360 -600 {}
-N 1400 -600 1520 -600 {}
-N 1560 -600 1600 -600 {}
-N 1600 -600 1600 -890 {}
-N 1600 -890 440 -890 {}
-N 440 -890 440 -660 {}
 N 210 30 210 230 {}
 N 210 130 190 130 {}
 N 210 340 210 520 {}
@@ -132,11 +48,11 @@ N 240 490 270 490 {}
 N 240 230 240 200 {}
 N 240 340 240 370 {}
 N 240 270 240 300 {}
-N 690 -600 690 -250 {}
+N 690 -440 690 -250 {}
 N 690 -250 60 -250 {}
 N 60 -250 60 285 {}
 N 60 285 240 285 {}
-N 840 -600 840 -230 {}
+N 840 -440 840 -230 {}
 N 840 -230 90 -230 {}
 N 90 -230 90 -30 {}
 N 90 -30 240 -30 {}
@@ -191,7 +107,7 @@ N 720 90 900 90 {}
 N 1280 -70 1280 -50 {}
 N 1280 -50 1100 -50 {}
 N 1280 90 1100 90 {}
-N 1320 -600 1320 -200 {}
+N 1320 -440 1320 -200 {}
 N 640 -200 1320 -200 {}
 N 1320 -200 1340 -200 {}
 N 640 -200 640 -100 {}
@@ -269,128 +185,15 @@ N 1960 30 1960 -70 {}
 N 1960 -70 1760 -70 {}
 N 1960 30 1940 30 {}
 N 2000 -20 2080 -20 {}
-C {ipin.sym} 0 -1020 0 0 {name=p1 lab=inp}
-C {ipin.sym} 0 -990 0 0 {name=p2 lab=inn}
-C {ipin.sym} 180 -600 0 0 {name=p3 lab=sae}
+C {ipin.sym} 0 -540 0 0 {name=p1 lab=inp}
+C {ipin.sym} 0 -510 0 0 {name=p2 lab=inn}
+C {ipin.sym} 690 -440 0 0 {name=p3 lab=son}
+C {ipin.sym} 840 -440 0 0 {name=p7 lab=sonb}
+C {ipin.sym} 1320 -440 0 0 {name=p8 lab=tl}
 C {opin.sym} 2080 -20 0 0 {name=p4 lab=q}
-C {iopin.sym} 0 -960 0 0 {name=p5 lab=vdd}
-C {iopin.sym} 0 -930 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -660 0 0 {name=MPE W=0.84 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -540 0 0 {name=MNE W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 350 -660 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 320 -720 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 350 -540 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 320 -480 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -750 0 0 {name=MPSA W=1.68 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -660 0 0 {name=MPSB W=1.68 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -540 0 0 {name=MNSA W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -540 0 0 {name=MNSB W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 550 -750 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 520 -810 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 550 -660 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 550 -540 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 520 -480 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 670 -540 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 640 -480 0 1 {name=l11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -660 0 0 {name=MPS W=0.84 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -540 0 0 {name=MNS W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 810 -660 0 1 {name=l12 lab=vdd}
-C {lab_pin.sym} 780 -720 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 810 -540 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 780 -480 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -660 0 0 {name=MPD W=0.84 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -540 0 0 {name=MND W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 970 -660 0 1 {name=l16 lab=vdd}
-C {lab_pin.sym} 940 -720 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 970 -540 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 940 -480 0 1 {name=l19 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -750 0 0 {name=MPTA W=3.36 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -660 0 0 {name=MPTB W=3.36 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -540 0 0 {name=MNTA W=1.0 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -540 0 0 {name=MNTB W=1.0 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1170 -750 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 1140 -810 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1170 -660 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 1170 -540 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1140 -480 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 1290 -540 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1260 -480 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -660 0 0 {name=MPL W=0.84 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -540 0 0 {name=MNL W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1430 -660 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1400 -720 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 1430 -540 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 1400 -480 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -660 0 0 {name=MPM W=0.84 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -540 0 0 {name=MNM W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1590 -660 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1560 -720 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 1590 -540 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1560 -480 0 1 {name=l34 lab=vss}
-C {lab_wire.sym} 700 -850 0 0 {name=l35 lab=saeb}
-C {lab_wire.sym} 710 -600 0 0 {name=l36 lab=son}
-C {lab_wire.sym} 870 -600 0 0 {name=l37 lab=sonb}
-C {lab_wire.sym} 1000 -600 0 0 {name=l38 lab=sond}
-C {lab_wire.sym} 520 -705 0 0 {name=l39 lab=son1}
-C {lab_wire.sym} 1140 -705 0 0 {name=l40 lab=tl1}
-C {lab_wire.sym} 1290 -600 0 0 {name=l41 lab=tl}
-C {lab_wire.sym} 1460 -600 0 0 {name=l42 lab=tlb}
-C {lab_wire.sym} 1000 -890 0 0 {name=l43 lab=tld}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 10 3 1 {name=MSPP W=0.84 L=0.35 nf=1 mult=1
+C {iopin.sym} 0 -480 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 0 -450 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 10 3 1 {name=MSPP W=0.42 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -402,7 +205,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 240 320 3 1 {name=MSNN W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 540 3 0 {name=MSPN W=0.84 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 540 3 0 {name=MSPN W=0.42 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
