@@ -7,7 +7,7 @@
 * Columns 1 to 14 hold the same bit in both words, so they are one group of n = 14: every device is the leaf's
 * at m = n, which is n such columns side by side (the kit scales each device's mismatch by its mult). Sizes are
 * those of bitcell10t, rbl_precharge, write_driver and sense_latch; tests/test_margin.py checks them.
-.subckt margin_column_group d wen pchb son sonb tl vref wwl rwl rwlb vddp vdd vss n=1
+.subckt margin_column_group d wen pchb son sonb tl tlc vref wwl rwl rwlb vddp vdd vss n=1
 
 * cell
 xmpl q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
@@ -43,8 +43,8 @@ xmspn vn sonb vref vn sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 a
 xmsnn vref son vn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
 xcp vp vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
 xcn vn vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
-xccp vp tl sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
-xccn vn tl sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
+xccp vp tlc sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
+xccn vn tlc sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}
 xmip x_in vp cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
 xmin y_in vn cs vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 mult={n} m={n}
 xmt cs tl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult={n} m={n}

@@ -264,7 +264,7 @@ rlad lad_en 0 1k
 
 * timer and decoder on the gated rail
 xtimer acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vddp 0 rw_timer
-xsense_timer sae son sonb tl vddp 0 sense_timer
+xsense_timer sae son sonb tl tlc vddp 0 sense_timer
 xdecoder a0 a1 a2 a3 rep wlen_r wlen_w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
@@ -277,71 +277,71 @@ xclamp_pchb pchb hold 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad='int((nf+1)
 * column periphery: precharge on vdd, write driver and latch on the gated rail, latch output clamped
 xpre0 pchb rbl0 vdd_aon rbl_precharge
 xwrite0 d0 wen wbl0 wblb0 vddp 0 write_driver
-xsense0 rbl0 vref son sonb tl q0 vddp 0 sense_latch
+xsense0 rbl0 vref son sonb tl tlc q0 vddp 0 sense_latch
 xclamp_q0 q0 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre1 pchb rbl1 vdd_aon rbl_precharge
 xwrite1 d1 wen wbl1 wblb1 vddp 0 write_driver
-xsense1 rbl1 vref son sonb tl q1 vddp 0 sense_latch
+xsense1 rbl1 vref son sonb tl tlc q1 vddp 0 sense_latch
 xclamp_q1 q1 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre2 pchb rbl2 vdd_aon rbl_precharge
 xwrite2 d2 wen wbl2 wblb2 vddp 0 write_driver
-xsense2 rbl2 vref son sonb tl q2 vddp 0 sense_latch
+xsense2 rbl2 vref son sonb tl tlc q2 vddp 0 sense_latch
 xclamp_q2 q2 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre3 pchb rbl3 vdd_aon rbl_precharge
 xwrite3 d3 wen wbl3 wblb3 vddp 0 write_driver
-xsense3 rbl3 vref son sonb tl q3 vddp 0 sense_latch
+xsense3 rbl3 vref son sonb tl tlc q3 vddp 0 sense_latch
 xclamp_q3 q3 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre4 pchb rbl4 vdd_aon rbl_precharge
 xwrite4 d4 wen wbl4 wblb4 vddp 0 write_driver
-xsense4 rbl4 vref son sonb tl q4 vddp 0 sense_latch
+xsense4 rbl4 vref son sonb tl tlc q4 vddp 0 sense_latch
 xclamp_q4 q4 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre5 pchb rbl5 vdd_aon rbl_precharge
 xwrite5 d5 wen wbl5 wblb5 vddp 0 write_driver
-xsense5 rbl5 vref son sonb tl q5 vddp 0 sense_latch
+xsense5 rbl5 vref son sonb tl tlc q5 vddp 0 sense_latch
 xclamp_q5 q5 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre6 pchb rbl6 vdd_aon rbl_precharge
 xwrite6 d6 wen wbl6 wblb6 vddp 0 write_driver
-xsense6 rbl6 vref son sonb tl q6 vddp 0 sense_latch
+xsense6 rbl6 vref son sonb tl tlc q6 vddp 0 sense_latch
 xclamp_q6 q6 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre7 pchb rbl7 vdd_aon rbl_precharge
 xwrite7 d7 wen wbl7 wblb7 vddp 0 write_driver
-xsense7 rbl7 vref son sonb tl q7 vddp 0 sense_latch
+xsense7 rbl7 vref son sonb tl tlc q7 vddp 0 sense_latch
 xclamp_q7 q7 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre8 pchb rbl8 vdd_aon rbl_precharge
 xwrite8 d8 wen wbl8 wblb8 vddp 0 write_driver
-xsense8 rbl8 vref son sonb tl q8 vddp 0 sense_latch
+xsense8 rbl8 vref son sonb tl tlc q8 vddp 0 sense_latch
 xclamp_q8 q8 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre9 pchb rbl9 vdd_aon rbl_precharge
 xwrite9 d9 wen wbl9 wblb9 vddp 0 write_driver
-xsense9 rbl9 vref son sonb tl q9 vddp 0 sense_latch
+xsense9 rbl9 vref son sonb tl tlc q9 vddp 0 sense_latch
 xclamp_q9 q9 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre10 pchb rbl10 vdd_aon rbl_precharge
 xwrite10 d10 wen wbl10 wblb10 vddp 0 write_driver
-xsense10 rbl10 vref son sonb tl q10 vddp 0 sense_latch
+xsense10 rbl10 vref son sonb tl tlc q10 vddp 0 sense_latch
 xclamp_q10 q10 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre11 pchb rbl11 vdd_aon rbl_precharge
 xwrite11 d11 wen wbl11 wblb11 vddp 0 write_driver
-xsense11 rbl11 vref son sonb tl q11 vddp 0 sense_latch
+xsense11 rbl11 vref son sonb tl tlc q11 vddp 0 sense_latch
 xclamp_q11 q11 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre12 pchb rbl12 vdd_aon rbl_precharge
 xwrite12 d12 wen wbl12 wblb12 vddp 0 write_driver
-xsense12 rbl12 vref son sonb tl q12 vddp 0 sense_latch
+xsense12 rbl12 vref son sonb tl tlc q12 vddp 0 sense_latch
 xclamp_q12 q12 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre13 pchb rbl13 vdd_aon rbl_precharge
 xwrite13 d13 wen wbl13 wblb13 vddp 0 write_driver
-xsense13 rbl13 vref son sonb tl q13 vddp 0 sense_latch
+xsense13 rbl13 vref son sonb tl tlc q13 vddp 0 sense_latch
 xclamp_q13 q13 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre14 pchb rbl14 vdd_aon rbl_precharge
 xwrite14 d14 wen wbl14 wblb14 vddp 0 write_driver
-xsense14 rbl14 vref son sonb tl q14 vddp 0 sense_latch
+xsense14 rbl14 vref son sonb tl tlc q14 vddp 0 sense_latch
 xclamp_q14 q14 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre15 pchb rbl15 vdd_aon rbl_precharge
 xwrite15 d15 wen wbl15 wblb15 vddp 0 write_driver
-xsense15 rbl15 vref son sonb tl q15 vddp 0 sense_latch
+xsense15 rbl15 vref son sonb tl tlc q15 vddp 0 sense_latch
 xclamp_q15 q15 hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 xpre_rep pchb rbl_rep vdd_aon rbl_precharge
 xwrite_rep drep wen wbl_rep wblb_rep vddp 0 write_driver_x16
-xsense_rep rbl_rep vref son sonb tl qr vddp 0 sense_latch
+xsense_rep rbl_rep vref son sonb tl tlc qr vddp 0 sense_latch
 xclamp_qr qr hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 * the latch outputs enter the logic through a kit buffer

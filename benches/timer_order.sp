@@ -57,7 +57,7 @@ xdec a0 a1 a2 a3 rep wlen_r wlen_w
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl_rep rwlb_rep wwl_rep wl_dummy hold vddp vdd 0 row_decoder
 xtim acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vddp 0 rw_timer
-xstim sae son sonb tl vddp 0 sense_timer
+xstim sae son sonb tl tlc vddp 0 sense_timer
 
 * row 5: 16 cells holding ones
 xc0 wbl0 wblb0 wwl5 rbl0 rwl5 rwlb5 vdd 0 bitcell10t
@@ -180,7 +180,7 @@ xc0r12 wbl0 wblb0 wwl12 rbl0 rwl12 rwlb12 vdd 0 bitcell10t
 xc0r13 wbl0 wblb0 wwl13 rbl0 rwl13 rwlb13 vdd 0 bitcell10t
 xc0r14 wbl0 wblb0 wwl14 rbl0 rwl14 rwlb14 vdd 0 bitcell10t
 xc0r15 wbl0 wblb0 wwl15 rbl0 rwl15 rwlb15 vdd 0 bitcell10t
-xsense0 rbl0 vref son sonb tl q0 vddp 0 sense_latch
+xsense0 rbl0 vref son sonb tl tlc q0 vddp 0 sense_latch
 xc15r0 wbl15 wblb15 wwl0 rbl15 rwl0 rwlb0 vdd 0 bitcell10t
 xc15r1 wbl15 wblb15 wwl1 rbl15 rwl1 rwlb1 vdd 0 bitcell10t
 xc15r2 wbl15 wblb15 wwl2 rbl15 rwl2 rwlb2 vdd 0 bitcell10t
@@ -196,7 +196,7 @@ xc15r12 wbl15 wblb15 wwl12 rbl15 rwl12 rwlb12 vdd 0 bitcell10t
 xc15r13 wbl15 wblb15 wwl13 rbl15 rwl13 rwlb13 vdd 0 bitcell10t
 xc15r14 wbl15 wblb15 wwl14 rbl15 rwl14 rwlb14 vdd 0 bitcell10t
 xc15r15 wbl15 wblb15 wwl15 rbl15 rwl15 rwlb15 vdd 0 bitcell10t
-xsense15 rbl15 vref son sonb tl q15 vddp 0 sense_latch
+xsense15 rbl15 vref son sonb tl tlc q15 vddp 0 sense_latch
 * the ic of the other rows' cells: alternate rows hold 1 and 0
 .ic v(xc0r0.q)=0 v(xc0r0.qb)={vdd} v(xc0r1.q)={vdd} v(xc0r1.qb)=0 v(xc0r2.q)=0 v(xc0r2.qb)={vdd} v(xc0r3.q)={vdd} v(xc0r3.qb)=0
 .ic v(xc0r4.q)=0 v(xc0r4.qb)={vdd} v(xc0r6.q)=0 v(xc0r6.qb)={vdd} v(xc0r7.q)={vdd} v(xc0r7.qb)=0 v(xc0r8.q)=0 v(xc0r8.qb)={vdd}
@@ -220,17 +220,18 @@ cq15 q15 0 2f
 * the replica column: its precharge and RBL
 xpcrep pchb rbl_rep vdd rbl_precharge
 crblrep rbl_rep 0 13f
-* sae runs from the timer to sense_timer beside it, about 10 um (2 fF, as in yarrow_core). son, sonb and tl:
-* two latches are here; the other 15 each hang their switches' gates, tail, resets and compensation
+* sae runs from the timer to sense_timer beside it, about 10 um (2 fF, as in yarrow_core). son, sonb, tl and
+* tlc: two latches are here; the other 15 each hang their switches' gates, tail, resets and compensation
 * capacitors on them (son two 0.84/0.15 NMOS gates, about 2.6 fF; sonb two 0.42/0.35 lvt PMOS gates, about
-* 3.0 fF; tl the 1/0.5 tail, four 0.42/0.15 resets and two 2.76 fF MIMs, about 12.5 fF), and each line along
-* the 17 latches is 16 fF as in yarrow_core: son 15 x 2.6 + 16 = 55 fF, sonb 15 x 3.0 + 16 = 61 fF,
-* tl 15 x 12.5 + 16 = 204 fF;
+* 3.0 fF; tl the 1/0.5 tail and four 0.42/0.15 resets, about 7.5 fF; tlc two 2.76 fF MIMs, 5.5 fF), and each
+* line along the 17 latches is 16 fF as in yarrow_core: son 15 x 2.6 + 16 = 55 fF, sonb 15 x 3.0 + 16 = 61 fF,
+* tl 15 x 7.5 + 16 = 128.5 fF, tlc 15 x 5.5 + 16 = 98.5 fF;
 * wen and pchb: their 16 drivers and precharges are here, so their wires alone, as in yarrow_core
 csae sae 0 2f
 cson son 0 55f
 csonb sonb 0 61f
-ctl tl 0 204f
+ctl tl 0 128.5f
+ctlc tlc 0 98.5f
 cwen wen 0 16f
 cpchb pchb 0 16f
 

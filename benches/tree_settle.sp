@@ -35,43 +35,43 @@ cwire vref 0 30f
 * the 17 sense latches in reset (sae low), their bitline precharged
 vsae saes 0 0
 rsae saes sae 1k
-xstim sae son sonb tl vdd 0 sense_timer
+xstim sae son sonb tl tlc vdd 0 sense_timer
 vrbl rbls 0 {vdd}
 rrbl rbls rbl 1k
 crbl rbl 0 35f
-xl0 rbl vref son sonb tl q0 vdd 0 sense_latch
+xl0 rbl vref son sonb tl tlc q0 vdd 0 sense_latch
 xb0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__buf_2
-xl1 rbl vref son sonb tl q1 vdd 0 sense_latch
+xl1 rbl vref son sonb tl tlc q1 vdd 0 sense_latch
 xb1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__buf_2
-xl2 rbl vref son sonb tl q2 vdd 0 sense_latch
+xl2 rbl vref son sonb tl tlc q2 vdd 0 sense_latch
 xb2 q2 0 0 vdd vdd qb2 sky130_fd_sc_hd__buf_2
-xl3 rbl vref son sonb tl q3 vdd 0 sense_latch
+xl3 rbl vref son sonb tl tlc q3 vdd 0 sense_latch
 xb3 q3 0 0 vdd vdd qb3 sky130_fd_sc_hd__buf_2
-xl4 rbl vref son sonb tl q4 vdd 0 sense_latch
+xl4 rbl vref son sonb tl tlc q4 vdd 0 sense_latch
 xb4 q4 0 0 vdd vdd qb4 sky130_fd_sc_hd__buf_2
-xl5 rbl vref son sonb tl q5 vdd 0 sense_latch
+xl5 rbl vref son sonb tl tlc q5 vdd 0 sense_latch
 xb5 q5 0 0 vdd vdd qb5 sky130_fd_sc_hd__buf_2
-xl6 rbl vref son sonb tl q6 vdd 0 sense_latch
+xl6 rbl vref son sonb tl tlc q6 vdd 0 sense_latch
 xb6 q6 0 0 vdd vdd qb6 sky130_fd_sc_hd__buf_2
-xl7 rbl vref son sonb tl q7 vdd 0 sense_latch
+xl7 rbl vref son sonb tl tlc q7 vdd 0 sense_latch
 xb7 q7 0 0 vdd vdd qb7 sky130_fd_sc_hd__buf_2
-xl8 rbl vref son sonb tl q8 vdd 0 sense_latch
+xl8 rbl vref son sonb tl tlc q8 vdd 0 sense_latch
 xb8 q8 0 0 vdd vdd qb8 sky130_fd_sc_hd__buf_2
-xl9 rbl vref son sonb tl q9 vdd 0 sense_latch
+xl9 rbl vref son sonb tl tlc q9 vdd 0 sense_latch
 xb9 q9 0 0 vdd vdd qb9 sky130_fd_sc_hd__buf_2
-xl10 rbl vref son sonb tl q10 vdd 0 sense_latch
+xl10 rbl vref son sonb tl tlc q10 vdd 0 sense_latch
 xb10 q10 0 0 vdd vdd qb10 sky130_fd_sc_hd__buf_2
-xl11 rbl vref son sonb tl q11 vdd 0 sense_latch
+xl11 rbl vref son sonb tl tlc q11 vdd 0 sense_latch
 xb11 q11 0 0 vdd vdd qb11 sky130_fd_sc_hd__buf_2
-xl12 rbl vref son sonb tl q12 vdd 0 sense_latch
+xl12 rbl vref son sonb tl tlc q12 vdd 0 sense_latch
 xb12 q12 0 0 vdd vdd qb12 sky130_fd_sc_hd__buf_2
-xl13 rbl vref son sonb tl q13 vdd 0 sense_latch
+xl13 rbl vref son sonb tl tlc q13 vdd 0 sense_latch
 xb13 q13 0 0 vdd vdd qb13 sky130_fd_sc_hd__buf_2
-xl14 rbl vref son sonb tl q14 vdd 0 sense_latch
+xl14 rbl vref son sonb tl tlc q14 vdd 0 sense_latch
 xb14 q14 0 0 vdd vdd qb14 sky130_fd_sc_hd__buf_2
-xl15 rbl vref son sonb tl q15 vdd 0 sense_latch
+xl15 rbl vref son sonb tl tlc q15 vdd 0 sense_latch
 xb15 q15 0 0 vdd vdd qb15 sky130_fd_sc_hd__buf_2
-xl16 rbl vref son sonb tl q16 vdd 0 sense_latch
+xl16 rbl vref son sonb tl tlc q16 vdd 0 sense_latch
 xb16 q16 0 0 vdd vdd qb16 sky130_fd_sc_hd__buf_2
 .ic v(xl0.qb)=0 v(xl1.qb)=0 v(xl2.qb)=0 v(xl3.qb)=0 v(xl4.qb)=0 v(xl5.qb)=0 v(xl6.qb)=0 v(xl7.qb)=0 v(xl8.qb)=0 v(xl9.qb)=0 v(xl10.qb)=0 v(xl11.qb)=0 v(xl12.qb)=0 v(xl13.qb)=0 v(xl14.qb)=0 v(xl15.qb)=0 v(xl16.qb)=0
 

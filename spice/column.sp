@@ -1,7 +1,7 @@
 * array column
 
 * 16 cells, read bitline precharge, write driver and sense latch. Write lines stay high when idle.
-.subckt column d wen pchb son sonb tl vref q
+.subckt column d wen pchb son sonb tl tlc vref q
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
@@ -28,7 +28,7 @@ xcell15 wbl wblb wwl15 rbl rwl15 rwlb15 vdd vss bitcell10t
 * periphery: the precharge on vdd keeps rbl high in sleep; write driver and latch on the gated rail vddp
 xprecharge pchb rbl vdd rbl_precharge
 xwrite d wen wbl wblb vddp vss write_driver
-xsense rbl vref son sonb tl q vddp vss sense_latch
+xsense rbl vref son sonb tl tlc q vddp vss sense_latch
 
 * wire estimates: 16 cells at 3.5 um plus 10 um to the periphery, metal 2 at 0.2 fF/um
 cwire_rbl rbl vss 13f

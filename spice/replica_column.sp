@@ -2,7 +2,7 @@
 
 * Cell 0 is the one calibration reads. Cells 1 to 15 have their write lines crossed, so one write
 * leaves them holding the opposite of cell 0; they are never read (read line low, read foot high).
-.subckt replica_column drep wen pchb son sonb tl vref qr wwl_rep rwl_rep rwlb_rep vddp vdd vss
+.subckt replica_column drep wen pchb son sonb tl tlc vref qr wwl_rep rwl_rep rwlb_rep vddp vdd vss
 
 * cells
 xcell0 wbl wblb wwl_rep rbl rwl_rep rwlb_rep vdd vss bitcell10t
@@ -25,7 +25,7 @@ xcell15 wblb wbl wwl_rep rbl vss vdd vdd vss bitcell10t
 * periphery: the precharge on vdd keeps rbl high in sleep; write driver and latch on the gated rail vddp
 xprecharge pchb rbl vdd rbl_precharge
 xwrite drep wen wbl wblb vddp vss write_driver_x16
-xsense rbl vref son sonb tl qr vddp vss sense_latch
+xsense rbl vref son sonb tl tlc qr vddp vss sense_latch
 
 * wire estimates, as in the array column
 cwire_rbl rbl vss 13f

@@ -20,9 +20,10 @@ and no forward bias while on. PMOS 0.42/0.35, the least lvt device: with 0.84 um
 T {sample capacitors: 2.1 x 2.1 um MIM, about 10 fF each. With the gates they hold
 both inputs while the pair turns on, so its charge moves vp and vn alike and reaches
 neither vref nor the bitline. vref sees 21 to 25 fF a latch while sae is low.} 320 540 0 0 0.15 0.15 {}
-T {compensation: 1 x 1 um MIM, about 2.6 fF, from each sampled node to tl. tl rising lifts
-both gates while the pair draws its channel charge from them. Without it the gates
-(2.4/0.5 pair) fell 93 mV at ss_cold, 0.8 V, to the threshold: no decision in 30 ns.} 320 620 0 0 0.15 0.15 {}
+T {compensation: 1 x 1 um MIM, about 2.8 fF, from each sampled node to tlc, tl two
+inverters late. tlc rising lifts both gates while the pair draws its channel charge from them.
+Without it the gates fell 93 mV at ss_cold, 0.8 V, and did not decide in 30 ns; on tl itself
+they rose 0.19 V before the pair drew, to 1.99 V at a 1.8 V input, past the models' 1.95 V.} 320 620 0 0 0.15 0.15 {}
 T {input pair: 3.6/0.5, sigma dVt of the pair 4.2 mV by the kit mismatch model
 (with its geometry factor); it reaches the input at 0.95} 780 470 0 0 0.15 0.15 {}
 T {tail: 1/0.5; a 4/0.15 tail did not lower the offset (four samples)
@@ -120,7 +121,7 @@ N 1340 -100 1340 60 {}
 N 1340 60 1320 60 {}
 N 1340 -100 1320 -100 {}
 N 560 190 560 340 {}
-N 560 340 640 340 {}
+N 560 265 500 265 {}
 N 640 340 940 340 {}
 N 940 340 940 260 {}
 N 940 260 960 260 {}
@@ -190,6 +191,7 @@ C {ipin.sym} 0 -510 0 0 {name=p2 lab=inn}
 C {ipin.sym} 690 -440 0 0 {name=p3 lab=son}
 C {ipin.sym} 840 -440 0 0 {name=p7 lab=sonb}
 C {ipin.sym} 1320 -440 0 0 {name=p8 lab=tl}
+C {ipin.sym} 500 265 0 0 {name=p9 lab=tlc}
 C {opin.sym} 2080 -20 0 0 {name=p4 lab=q}
 C {iopin.sym} 0 -480 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 -450 0 0 {name=p6 lab=vss}

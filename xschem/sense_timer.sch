@@ -9,12 +9,13 @@ T {The switch and tail phases of every sense latch on vref, made once, so that a
 open their switches on the same edges. son (switches on) = nor(sae, tld); tl (tail and resets)
 = nor(saeb, sond). sae rise: son falls, sonb rises, then tl rises two gates later; sae fall:
 tl falls first, and son returns two inverters and a NOR later, once every latch's x, y and cs
-are reset. Loads, 17 latches and 80 um of line each: son 34 NMOS switch gates (0.84/0.15),
-about 60 fF; sonb 34 lvt PMOS switch gates (0.42/0.35), about 65 fF; tl 17 tails, 68 resets
-and 34 compensation capacitors, about 220 fF.} 180 -1110 0 0 0.2 0.2 {}
+are reset. tlc, tl two inverters late, drives the latches' compensation capacitors, so that
+they lift the gates as the pair draws its charge. Loads, 17 latches and 80 um of line each:
+son 34 NMOS switch gates (0.84/0.15), about 60 fF; sonb 34 lvt PMOS switch gates (0.42/0.35),
+about 65 fF; tl 17 tails and 68 resets, about 130 fF; tlc 34 MIMs of 2.8 fF, about 110 fF.} 180 -1110 0 0 0.2 0.2 {}
 T {son: NMOS 2 um, falls in about 60 ps at tt into 60 fF} 480 -430 0 0 0.15 0.15 {}
 T {sonb: PMOS 6 um, rises with son's fall} 740 -430 0 0 0.15 0.15 {}
-T {tl: series PMOS 12 um each into 220 fF; the tail turns on
+T {tl: series PMOS 12 um each into 130 fF; the tail turns on
 about 0.3 ns after sae at tt} 1080 -420 0 0 0.15 0.15 {}
 N 320 -660 350 -660 {}
 N 320 -690 320 -720 {}
@@ -109,6 +110,53 @@ C {ipin.sym} 180 -600 0 0 {name=p1 lab=sae}
 C {opin.sym} 690 -440 0 0 {name=p2 lab=son}
 C {opin.sym} 840 -440 0 0 {name=p3 lab=sonb}
 C {opin.sym} 1320 -440 0 0 {name=p4 lab=tl}
+N 1460 -280 1460 -220 {}
+N 1460 -220 1460 -160 {}
+N 1500 -250 1500 -220 {}
+N 1500 -220 1500 -190 {}
+N 1500 -310 1500 -340 {}
+N 1500 -280 1530 -280 {}
+N 1500 -160 1530 -160 {}
+N 1500 -130 1500 -100 {}
+N 1620 -280 1620 -220 {}
+N 1620 -220 1620 -160 {}
+N 1660 -250 1660 -220 {}
+N 1660 -220 1660 -190 {}
+N 1660 -310 1660 -340 {}
+N 1660 -280 1690 -280 {}
+N 1660 -160 1690 -160 {}
+N 1660 -130 1660 -100 {}
+N 1320 -440 1320 -220 {}
+N 1320 -220 1460 -220 {}
+N 1500 -220 1620 -220 {}
+N 1660 -220 1760 -220 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -280 0 0 {name=MPC1 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -160 0 0 {name=MNC1 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 -340 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 1530 -280 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1530 -160 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1500 -100 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -280 0 0 {name=MPC2 W=6 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -160 0 0 {name=MNC2 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -340 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 1690 -280 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 1690 -160 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1660 -100 0 1 {name=l108 lab=vss}
+C {opin.sym} 1760 -220 0 0 {name=p7 lab=tlc}
+T {tlc: tl two inverters late, for the latches' compensation
+capacitors (34 x 2.8 fF and the line, about 110 fF)} 1480 -60 0 0 0.15 0.15 {}
 C {iopin.sym} 180 -960 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 180 -930 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -660 0 0 {name=MPE W=2 L=0.15 nf=1 mult=1

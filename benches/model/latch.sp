@@ -39,8 +39,8 @@ cwire_vref vref 0 30f
 * sae from the timer, as in a read: rd high, the dummy wordline rising at 3 ns through a kit buffer, so that
 * sae has the edge of the timer's driver (W 6 / 2), into sense_timer beside it (10 um of line, 2 fF). The
 * timer's lines carry the macro's load: these eight latches, the other nine latches' switches, tails, resets
-* and compensation capacitors (son 9 x 2.6 fF, sonb 9 x 3.0 fF, tl 9 x 12.5 fF), and each line along the 17
-* latches (16 fF).
+* and compensation capacitors (son 9 x 2.6 fF, sonb 9 x 3.0 fF, tl 9 x 7.5 fF, tlc 9 x 5.5 fF), and each line
+* along the 17 latches (16 fF).
 vrd_i rd_i 0 0
 rrd_i rd_i rd_r 1k
 xinv_rd rd_r 0 0 vdd vdd rd sky130_fd_sc_hd__inv_2
@@ -50,13 +50,15 @@ xbuf_dummy dummy_r 0 0 vdd vdd wl_dummy sky130_fd_sc_hd__buf_2
 cwire_dummy wl_dummy 0 16f
 xtimer 0 rd 0 wl_dummy pchb wlen_r wlen_w sae wen vdd 0 rw_timer
 cwire_sae sae 0 2f
-xsense_timer sae son sonb tl vdd 0 sense_timer
+xsense_timer sae son sonb tl tlc vdd 0 sense_timer
 cother_son son 0 23.4f
 cother_sonb sonb 0 27f
-cother_tl tl 0 112.5f
+cother_tl tl 0 67.5f
+cother_tlc tlc 0 49.5f
 cwire_son son 0 16f
 cwire_sonb sonb 0 16f
 cwire_tl tl 0 16f
+cwire_tlc tlc 0 16f
 
 * Eight latches, each its own mismatch draw. Each input is a read bitline held at its level: a source through
 * 20 k (a read stack's order of resistance) onto 35 fF (16 cells and the column's wire); each output drives the
@@ -68,56 +70,56 @@ vin1 base1 0 dc {level} ac 1
 vramp1 in1 base1 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin1 in1 bl1 20k
 cbl1 bl1 0 35f
-xl1 bl1 vref son sonb tl q1 vdd 0 sense_latch
+xl1 bl1 vref son sonb tl tlc q1 vdd 0 sense_latch
 xb1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__buf_1
 cq1 q1 0 20f
 vin2 base2 0 {level}
 vramp2 in2 base2 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin2 in2 bl2 20k
 cbl2 bl2 0 35f
-xl2 bl2 vref son sonb tl q2 vdd 0 sense_latch
+xl2 bl2 vref son sonb tl tlc q2 vdd 0 sense_latch
 xb2 q2 0 0 vdd vdd qb2 sky130_fd_sc_hd__buf_1
 cq2 q2 0 20f
 vin3 base3 0 {level}
 vramp3 in3 base3 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin3 in3 bl3 20k
 cbl3 bl3 0 35f
-xl3 bl3 vref son sonb tl q3 vdd 0 sense_latch
+xl3 bl3 vref son sonb tl tlc q3 vdd 0 sense_latch
 xb3 q3 0 0 vdd vdd qb3 sky130_fd_sc_hd__buf_1
 cq3 q3 0 20f
 vin4 base4 0 {level}
 vramp4 in4 base4 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin4 in4 bl4 20k
 cbl4 bl4 0 35f
-xl4 bl4 vref son sonb tl q4 vdd 0 sense_latch
+xl4 bl4 vref son sonb tl tlc q4 vdd 0 sense_latch
 xb4 q4 0 0 vdd vdd qb4 sky130_fd_sc_hd__buf_1
 cq4 q4 0 20f
 vin5 base5 0 {level}
 vramp5 in5 base5 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin5 in5 bl5 20k
 cbl5 bl5 0 35f
-xl5 bl5 vref son sonb tl q5 vdd 0 sense_latch
+xl5 bl5 vref son sonb tl tlc q5 vdd 0 sense_latch
 xb5 q5 0 0 vdd vdd qb5 sky130_fd_sc_hd__buf_1
 cq5 q5 0 20f
 vin6 base6 0 {level}
 vramp6 in6 base6 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin6 in6 bl6 20k
 cbl6 bl6 0 35f
-xl6 bl6 vref son sonb tl q6 vdd 0 sense_latch
+xl6 bl6 vref son sonb tl tlc q6 vdd 0 sense_latch
 xb6 q6 0 0 vdd vdd qb6 sky130_fd_sc_hd__buf_1
 cq6 q6 0 20f
 vin7 base7 0 {level}
 vramp7 in7 base7 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin7 in7 bl7 20k
 cbl7 bl7 0 35f
-xl7 bl7 vref son sonb tl q7 vdd 0 sense_latch
+xl7 bl7 vref son sonb tl tlc q7 vdd 0 sense_latch
 xb7 q7 0 0 vdd vdd qb7 sky130_fd_sc_hd__buf_1
 cq7 q7 0 20f
 vin8 base8 0 {level}
 vramp8 in8 base8 pwl(0 {slope*(center-2n)} 2n {slope*(center-2n)} {center+10n} {-slope*10n})
 rin8 in8 bl8 20k
 cbl8 bl8 0 35f
-xl8 bl8 vref son sonb tl q8 vdd 0 sense_latch
+xl8 bl8 vref son sonb tl tlc q8 vdd 0 sense_latch
 xb8 q8 0 0 vdd vdd qb8 sky130_fd_sc_hd__buf_1
 cq8 q8 0 20f
 

@@ -21,7 +21,7 @@ xstring en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xselected vdd vdd 0 bl_selected vdd 0 vdd 0 bitcell10t
 xidle vdd vdd 0 bl_idle 0 vdd vdd 0 bitcell10t
 xprecharge vdd bl_precharge vdd rbl_precharge
-xlatch bl_latch reference vdd 0 0 q vdd 0 sense_latch
+xlatch bl_latch reference vdd 0 0 0 q vdd 0 sense_latch
 xbuffer q 0 0 vdd vdd q_buffered sky130_fd_sc_hd__buf_1
 .param level={vdd}
 vselected bl_selected 0 dc {level} ac 1

@@ -25,25 +25,25 @@ xtimer acc rd wr wl_dummy pchb wlen_r wlen_w sae wen vddp 0 rw_timer
 xrows rep wlen_r wlen_w rwl rwlb wwl rwl_rep rwlb_rep wwl_rep wl_dummy hold vddp vdd 0 margin_rows
 
 * column 0 whole; the lines of its 15 idle rows sit where their drivers hold them
-xcolumn0 d0 wen pchb son sonb tl vref q0
+xcolumn0 d0 wen pchb son sonb tl tlc vref q0
 + 0 0 0 0 0 wwl 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd rwlb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vddp vdd 0 column
 
 * the latches' switch and tail phases for all 17, as in yarrow_core
-xsense_timer sae son sonb tl vddp 0 sense_timer
+xsense_timer sae son sonb tl tlc vddp 0 sense_timer
 
 * columns 1 to 15 at the read row: 1 to 14 as one group, since they hold the same bit in both words
-xcolumns1to14 d_mid wen pchb son sonb tl vref wwl rwl rwlb vddp vdd 0 margin_column_group n=14
-xcolumn15 d15 wen pchb son sonb tl vref wwl rwl rwlb vddp vdd 0 margin_column_group n=1
+xcolumns1to14 d_mid wen pchb son sonb tl tlc vref wwl rwl rwlb vddp vdd 0 margin_column_group n=14
+xcolumn15 d15 wen pchb son sonb tl tlc vref wwl rwl rwlb vddp vdd 0 margin_column_group n=1
 
 * replica and reference
-xreplica drep wen pchb son sonb tl vref qr wwl_rep rwl_rep rwlb_rep vddp vdd 0 replica_column
+xreplica drep wen pchb son sonb tl tlc vref qr wwl_rep rwl_rep rwlb_rep vddp vdd 0 replica_column
 xstring lad_en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ref_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 c0 c1 c2 c3 c4 vref vdd 0 ref_tree
 
-* Wires, once each as in yarrow_core: pchb, son, sonb, tl and wen cross 17 columns of 4.5 um plus 5 um to
+* Wires, once each as in yarrow_core: pchb, son, sonb, tl, tlc and wen cross 17 columns of 4.5 um plus 5 um to
 * the timers, about 80 um of metal 1 at 0.2 fF/um, 16 fF; sae runs 10 um from rw_timer to sense_timer, 2 fF;
 * vref runs 80 um along the 17 latches and about 70 um to the tree, 150 um at 0.2 fF/um, 30 fF
 cwire_pchb pchb 0 16f
@@ -51,6 +51,7 @@ cwire_sae sae 0 2f
 cwire_son son 0 16f
 cwire_sonb sonb 0 16f
 cwire_tl tl 0 16f
+cwire_tlc tlc 0 16f
 cwire_wen wen 0 16f
 cwire_vref vref 0 30f
 
