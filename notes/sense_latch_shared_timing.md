@@ -1,0 +1,69 @@
+# sense_latch: offset from the neighbours' kick on vref, cut by shared switch timing
+
+## Seen
+
+Column 0's latch offset in the margin bench was 3 sigma 21 to 80 mV (schematic, CI runs of 2026-12-25), while
+the latch alone has a sigma of 5.8 mV (sense_latch_offset.md). The margin bench at ff_hot with 4 mismatch samples
+(`signoff sim signoff/yarrow.toml margin --corner ff_hot --samples 4`, commit b86afa4, schematic, with column 0's
+vp and vn and its son, sonb and tl added to the saved nodes) gave offsets of 32.1, 52.8, 14.0 and 22.1 mV. For each
+offset read, the sampling error (vp - vn when tl crosses 10 % of the supply, less rbl - vref just before sae) was
+-29, -50, -23 and -22 mV, the same within 2 mV at every read of a sample: the offset was the sampling, not the
+StrongARM.
+
+## Cause
+
+Each latch made its own switch timing from sae (son = nor(sae, tld), sonb one inverter later). As the 17 latches'
+lvt PMOS switches (0.84/0.35) opened, their gates' edge and channel charge kicked vref up by 230 to 240 mV within
+50 ps, while a bitline, kicked by its own switch alone, rose 60 mV. vref carries about 30 fF a latch, a bitline
+with its sampled node about 70 fF, so the same charge moves vref twice as far. vn followed vref until column 0's
+own PMOS switch was off, so it sampled part of the neighbours' kick. How much depended on a few ps of difference
+between column 0's own timing chain and the others' (the chain's devices are 0.42 um wide), and at 4.6 mV a ps of
+kick that is tens of mV from sample to sample. The bench that had one latch on vref (the sense core's) could not
+see it.
+
+## Fix
+
+- sense_timer (new leaf): son, sonb and tl made once for all 17 latches, so every switch opens on the same edges
+  and no latch's timing differs from its neighbours' by its own mismatch. The latch keeps its switches,
+  capacitors, pair, tail, resets and SR latch (31 devices, 48 before); the macro has 267 kit devices fewer
+  (17 x 17 less the timer's 22).
+- PMOS switches 0.42/0.35 (the least lvt device) in place of 0.84/0.35: vref's kick falls to about 100 mV and
+  becomes about equal, per unit of capacitance, to the bitline's, so vp and vn move alike.
+- The compensation capacitors (CCP, CCN) on tlc, tl two inverters late (next section).
+
+Margin bench, schematic, the same seeds; each step on the one before:
+
+| design | corner, samples | latch offset (mV) | read margin (mV) |
+|---|---|---|---|
+| per-latch timing (b86afa4) | ff_hot, 4 | 14.0 to 52.8 | 194.6 to 250.2 |
+| shared timing, 0.84/0.35 switches | ff_hot, 4 | 11.9 to 22.1 (3 sigma band 4.9 to 30.2, missed) | 228.1 to 244.3 |
+| shared timing, 0.42/0.35 switches | ff_hot, 4 | -5.7 to 3.0 | 296.3 to 316.8 |
+| the same | tt, ss_cold, sf_cold, fs_cold, 3 each | -9.3 to 2.8 | 212.6 to 316.8 |
+| and compensation on tlc (this design) | tt, ff_hot, fs_cold, 3 each | -5.6 to 2.3 | 215.4 to 321.7 |
+
+The last row is `signoff sim signoff/yarrow.toml margin --corner tt,ff_hot,fs_cold --samples 3` on this design with
+the same extra saved nodes; the rows before it ran on copies of the project with the schematic changes only.
+
+## Compensation on tl drove the sampled nodes past the models' range
+
+With the compensation capacitors on tl and the slower shared tl edge, tl lifted vp and vn about 0.19 V before the
+pair drew its charge: at tt with a 1.8 V input, vp reached 1.99 V, past the 1.95 V to which the kit's 1.8 V models
+hold (a scratch deck of 17 latches on the string and tree, code 31). Without the capacitors the peak was 1.86 V, but
+at ss_cold with both inputs near 0.76 V the latch did not decide within 7.5 ns. On tlc, two inverters after tl, the
+lift comes as the pair draws: 1.85 V peak at tt, code 31, and a decision in 3.7 ns at ss_cold near 0.76 V (3.99 ns
+with the capacitors on tl).
+
+## Still open
+
+In the margin bench at ff_hot (1.8 V, 85 C), at code 31 of the calibration's f0 search, the end of a read lifts vn
+to 2.07 V and vref to 1.99 V for about a nanosecond: as the tail turns off, the resets pull x, y and cs back up
+through the pair's gate capacitance, and the closing switches pass that to vref. Reads at the calibrated code stay
+inside the range (vp at most 1.905 V and vref 1.563 V after calibration, ff_hot); tt peaks at 1.82 V (vn) and
+1.87 V (vref), the 1.4 V corners at 1.44 V. Listed in signoff/pending (latch_node_range).
+
+## The rest of the macro on this design (schematic)
+
+`signoff sim signoff/yarrow.toml macro --corner tt`: 512 bits, ready after 25 clocks, read access 3.195 ns, code
+21 (cal_f1 11, cal_f0 32). `... active --corner tt`: 56.55 uA (61.16 uA before). `... standby --corner ff_hot`:
+1.321 uA (1.337 uA before).
+
