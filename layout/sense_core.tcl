@@ -3,14 +3,13 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_core.tcl
 #
-# Devices come from the kit's generators (magic::gencell_makecell), one instance per schematic device; a
-# device that must be matched is split into two equal halves so that its pair can be common-centroid (ABBA).
-# Wiring style, the same in the tree, the latch and the precharge: the devices stand in one row, centred
-# on y = 0, with their gates contacted below the device. Every terminal rises on a metal2 stub to the
-# metal3 track of its net in the channel above the row; the track of each net is written by hand in the
-# cell's track table. The latch's sampled paths have a channel of their own below the row, mirrored about
-# one axis, with the MIM capacitors under it; metal4 drops join the capacitors to their tracks. The string
-# is wired by its own pads (metal1 bridges, metal2 straps on the dummies).
+# The string, the tree and the precharge take their devices from the kit's generators
+# (magic::gencell_makecell), one instance per schematic device. Their wiring: the devices stand in one row,
+# centred on y = 0, with their gates contacted below the device; every terminal rises on a metal2 stub to the
+# metal3 track of its net in the channel above the row, the track of each net written by hand in the cell's
+# track table. The string is wired by its own pads (metal1 bridges, metal2 straps on the dummies).
+# The sense latch is painted by hand, rows of devices sharing diffusion, each net drawn where its devices
+# stand; its own section says how.
 
 set out [file normalize build/layout]
 set gen $out/gen
@@ -416,113 +415,507 @@ for {set i 0} {$i < 32} {incr i} { lappend ports t$i }
 finish ref_tree $ports
 proc track_class {net} { return $net }
 
-# ================= sense_latch: StrongARM with sampling switches, MIM sample capacitors and an SR latch =================
-# The cross-coupled pairs (MLA, MLB; MPA, MPB) are each split into two equal halves laid A B B A, so that
-# each device's centroid is the pair's centre. The sampled paths (inp to vp, inn to vn: the switches, the
-# input pair's gates and the capacitors) are drawn as mirror images about one axis and wired below the row,
-# apart from every other net: a read's bitline floats on inp while the latch samples it, so any charge that
-# reaches vp and not vn is an offset, and any wire on vp is bitline load.
-reset_cell sense_latch
-# Left to right: the PMOS sharing the supply's well (the tail's timing, the SR latch, the StrongARM's loads,
-# then the switches' timing); the switches' timing NMOS; the sampled paths, mirrored about the tl riser
-# between the input pair's sources; the StrongARM's cross-coupled NMOS; the tail; the tail's timing and SR
-# NMOS. The switches' timing (son, sonb) stands next to the switches: sae must open them before the other
-# latches on vref and the bitline's own edges reach vp and vn.
-set items [list \
-    {TA tap n vdd} \
-    [list MPTA mos $P 3.36 0.15 {tl1 saeb vdd vdd}] \
-    [list MPTB mos $P 3.36 0.15 {tl sond tl1 vdd}] \
-    [list MPL mos $P 0.84 0.15 {tlb tl vdd vdd}] \
-    [list MPM mos $P 0.84 0.15 {tld tlb vdd vdd}] \
-    {TB tap n vdd} \
-    [list MPQ1 mos $P 1.68 0.15 {q1 r vdd vdd}] \
-    [list MPQ2 mos $P 1.68 0.15 {q qb q1 vdd}] \
-    [list MPB1 mos $P 0.84 0.15 {qb1 set vdd vdd}] \
-    [list MPB2 mos $P 0.84 0.15 {qb q qb1 vdd}] \
-    {TC tap n vdd} \
-    [list MPIA mos $P 0.42 0.15 {r outa vdd vdd}] \
-    [list MR4 mos $P 0.42 0.15 {y tl vdd vdd}] \
-    [list MR1 mos $P 0.42 0.15 {outa tl vdd vdd}] \
-    [list MPA_1 mos $P 1.0 0.15 {outa outb vdd vdd}] \
-    [list MPB_1 mos $P 1.0 0.15 {outb outa vdd vdd}] \
-    [list MPB_2 mos $P 1.0 0.15 {outb outa vdd vdd}] \
-    [list MPA_2 mos $P 1.0 0.15 {outa outb vdd vdd}] \
-    [list MR2 mos $P 0.42 0.15 {outb tl vdd vdd}] \
-    [list MR3 mos $P 0.42 0.15 {x tl vdd vdd}] \
-    [list MPIB mos $P 0.42 0.15 {set outb vdd vdd}] \
-    {TD tap n vdd} \
-    [list MPE mos $P 0.84 0.15 {saeb sae vdd vdd}] \
-    [list MPD mos $P 0.84 0.15 {sond sonb vdd vdd}] \
-    [list MPS mos $P 0.84 0.15 {sonb son vdd vdd}] \
-    [list MPSB mos $P 1.68 0.15 {son tld son1 vdd}] \
-    [list MPSA mos $P 1.68 0.15 {son1 sae vdd vdd}] \
-    {TE tap n vdd} {gap 1.6} \
-    {TF tap p vss} \
-    [list MNSA mos $N 0.42 0.15 {son sae vss vss}] \
-    [list MNSB mos $N 0.42 0.15 {son tld vss vss}] \
-    [list MNS mos $N 0.42 0.15 {sonb son vss vss}] \
-    [list MND mos $N 0.42 0.15 {sond sonb vss vss}] \
-    [list MNE mos $N 0.42 0.15 {saeb sae vss vss}] {gap 0.3} \
-    {TS1 tap p vss vssb} {gap 0.5} \
-    [list MSPP mos $PL 0.84 0.35 {vp sonb inp vp} 1 1] {gap 0.5} \
-    [list MSNP mos $N 0.84 0.15 {inp son vp vss} 0 1] \
-    [list MIP mos $N 3.6 0.5 {x vp cs vss} 0 1] \
-    {RT riser tl tlb2} \
-    [list MIN mos $N 3.6 0.5 {y vn cs vss}] \
-    [list MSNN mos $N 0.84 0.15 {inn son vn vss}] {gap 0.5} \
-    [list MSPN mos $PL 0.84 0.35 {vn sonb inn vn} 1] {gap 0.5} \
-    {TS2 tap p vss vssb} {gap 0.3} \
-    [list MNIA mos $N 1.0 0.15 {r outa vss vss}] \
-    [list MLA_1 mos $N 1.5 0.5 {outa outb x vss}] \
-    [list MLB_1 mos $N 1.5 0.5 {outb outa y vss}] \
-    [list MLB_2 mos $N 1.5 0.5 {outb outa y vss}] \
-    [list MLA_2 mos $N 1.5 0.5 {outa outb x vss}] \
-    [list MNIB mos $N 1.0 0.15 {set outb vss vss}] \
-    {TG tap p vss} \
-    [list MT mos $N 1.0 0.5 {cs tl vss vss}] \
-    {TH tap p vss} \
-    [list MNTA mos $N 1.0 0.15 {tl saeb vss vss}] \
-    [list MNTB mos $N 1.0 0.15 {tl sond vss vss}] \
-    [list MNL mos $N 0.42 0.15 {tlb tl vss vss}] \
-    [list MNM mos $N 0.42 0.15 {tld tlb vss vss}] \
-    {TJ tap p vss} \
-    [list MNQ1 mos $N 0.84 0.15 {q r vss vss}] \
-    [list MNQ2 mos $N 0.84 0.15 {q qb vss vss}] \
-    [list MNB1 mos $N 0.42 0.15 {qb set vss vss}] \
-    [list MNB2 mos $N 0.42 0.15 {qb q vss vss}] \
-    {TK tap p vss}]
-# Above the row: the switches' timing (son, sonb) lowest, with the shortest stubs, and vdd between them;
-# each pair's two nets on neighbouring tracks, each pair between like neighbours (outa | outb between r and
-# set; x | y between tl1 and q1, whose pieces lie left of the pair's span); the tail's timing highest.
-# Below the row, mirrored about the axis (left piece | right piece): inp | inn, then vp | vn; under the
-# capacitors tl (tlb2, one piece joined to tl by the riser on the axis) and vss (vssb, joined to vss by the
-# taps at both ends of the sampled paths).
-set_tracks 2.8 0.9 {son vdd sonb vss sae q r outa outb set qb tl1 x y q1 son1 cs qb1 saeb sond tld tlb tl}
-set_tracks -2.9 -0.9 {inp vp}
-set tracks(inn) $tracks(inp)
-set tracks(vn) $tracks(vp)
-# a capacitor's bottom plate stands 1.2 um from other metal3 (capm.2b), its top plate 1.34 um (capm.11)
-set ymim [expr {$tracks(vp) - 0.17 - 1.25 - 1.25}]
-set tracks(tlb2) [expr {$ymim - 1.25 - 1.25 - 0.17}]
-set tracks(vssb) [expr {$tracks(tlb2) - 0.9}]
-row $items
-well TA TE $items
-# capacitors below the vp | vn tracks, mirrored about the axis: CP vp-vss, CCP vp-tl | CCN vn-tl, CN vn-vss
-# (top plate first). Each top plate rises to its sampled node's track and crosses nothing on the way; each
-# bottom plate drops to its track under the capacitors.
-set xc $pos(RT)
-foreach {cname w top bot dx} {CP 2.1 vp vssb -6.8 CCP 1.0 vp tlb2 -2.1 CCN 1.0 vn tlb2 2.1 CN 2.1 vn vssb 6.8} {
-    lassign [device sky130_fd_pr__cap_mim_m3_1 w $w l $w wmin 1 lmin 1] cname_gen cgeo
-    set x [expr {round(($xc + $dx) * 200.0) / 200.0}]
-    # the right-hand capacitors are mirror images of the left-hand ones
-    set f [expr {$dx < 0 ? 1 : -1}]
-    place $cname_gen $x $ymim [expr {$dx < 0 ? 0 : "h"}]
-    lassign [lindex [layer_rects $cgeo mimcapcontact] 0] a b c d
-    drop $top [expr {$x + $f * ($a + $c) / 2}] [expr {$ymim + ($b + $d) / 2}]
-    lassign [lindex [layer_rects $cgeo via3] 0] a b c d
-    drop $bot [expr {$x + $f * ($a + $c) / 2}] [expr {$ymim + ($b + $d) / 2}]
-}
-finish sense_latch {inp inn sae q vdd vss}
 
+# ================= sense_latch: StrongARM with sampling switches, MIM sample capacitors and an SR latch =================
+# Drawn by hand, not from the generators: 9.0 um wide (two column pitches; the latches of even and odd columns
+# stand in two tiers), rows of devices sharing diffusion, each net drawn where its devices stand. Left of the
+# axis x = 4.5 stands the inp side (vp, outa, x, r), right of it the inn side (vn, outb, y, set), each the
+# other's mirror image; the matched pairs straddle the axis, each device in two halves laid A B B A. The lines
+# that all 17 latches share (inn, son, sonb, tl, vdd, vss) run straight across the cell, so that cells abut.
+# From the bottom: vss; the SR latch and its two inverters (NMOS row, PMOS row on shared gates); vdd; the
+# StrongARM's PMOS (loads and resets); the lines of outa, x, y and outb between two vss shields; the NMOS row
+# (cross-coupled pair and input pair, each half of one sharing its diffusion with a half of the other); cs;
+# the tail; tl; vss; the lines of vn and vp; a vss shield; son and sonb; the sampling switches; inn. The MIM
+# capacitors stand over the rows: CP | CN over the NMOS row, CCP | CCN over the lines of vn and vp.
+# A matched pair's middle halves never share a drain: a shared drain has half the junction of an end one, and
+# outb's smaller junctions shifted the drawn latch's trip point by about 18 mV (notes/sense_latch_shared_drain.md).
+reset_cell sense_latch
+set CW 9.0
+set AX 4.5
+proc mx {x} { return [expr {$::CW - $x}] }
+
+# --- drawing: coordinates in um ---
+# horizontal and vertical wires centred on y or x
+proc hl {layer y x1 x2 {w 0.23}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vl {layer x y1 y2 {w 0.17}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+# a via1 with pads 0.32 um wide and 0.26 um tall, for a horizontal line
+proc v1h {x y} { rc m1 $x $y 0.16 0.13; rc m2 $x $y 0.16 0.13; sq via1 $x $y 0.13 }
+# an mcon on local interconnect with its metal1 pad, the pad 0.06 um past the cut along o (h or v)
+proc mc {x y {o h}} {
+    sq mcon $x $y 0.085
+    if {$o eq "h"} { rc m1 $x $y 0.145 0.115 } else { rc m1 $x $y 0.115 0.145 }
+}
+# A row of MOS sharing one diffusion, centred on yc, drawn from x0 to the right; kind n, p or plvt.
+# segs: {c NET ?W? ?l|c|r?} a source/drain region W wide (0.29 um by default) whose contact stands at its
+# left, centre or right, not contacted if NET is -; {g NET L W ?t|b|-? ?YPAD?} a gate with its contact above
+# (t) or below (b) the row, at YPAD or 0.36 um past the tallest diffusion beside it. A region between gates
+# of different widths keeps the narrower one's height for 0.075 um (poly to diffusion) and is then as tall
+# as the wider one for the 0.25 um it needs. Returns the x centre of each segment's contact or gate.
+proc mrow {kind x0 yc segs} {
+    switch $kind {
+        n { set dl ndiff; set cl ndc; set fl "" }
+        p { set dl pdiff; set cl pdc; set fl "" }
+        plvt { set dl pdiff; set cl pdc; set fl pfetlvt }
+    }
+    set n [llength $segs]
+    set spans {}
+    set x $x0
+    for {set i 0} {$i < $n} {incr i} {
+        set s [lindex $segs $i]
+        if {[lindex $s 0] eq "c"} {
+            set w [expr {[llength $s] > 2 ? [lindex $s 2] : 0.29}]
+            if {$i > 0 && $i < $n - 1 && [lindex $segs $i-1 3] != [lindex $segs $i+1 3]} {
+                set w [expr {max($w, 0.33)}]
+            }
+        } else {
+            set w [lindex $s 2]
+        }
+        lappend spans [list $x [expr {$x + $w}]]
+        set x [expr {$x + $w}]
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set s [lindex $segs $i]
+        lassign [lindex $spans $i] xa xb
+        if {[lindex $s 0] eq "g"} {
+            lassign $s - net l w side ypad
+            set xc [expr {($xa + $xb) / 2.0}]
+            lappend out $xc
+            r $dl $xa [expr {$yc - $w / 2}] $xb [expr {$yc + $w / 2}]
+            r poly $xa [expr {$yc - $w / 2 - 0.13}] $xb [expr {$yc + $w / 2 + 0.13}]
+            if {$fl ne ""} { r $fl $xa [expr {$yc - $w / 2}] $xb [expr {$yc + $w / 2}] }
+            if {$side in {t b}} {
+                set sg [expr {$side eq "t" ? 1 : -1}]
+                if {$ypad eq ""} {
+                    set hw $w
+                    foreach j [list [expr {$i - 2}] [expr {$i + 2}]] {
+                        if {$j >= 0 && $j < $n && [lindex $segs $j 0] eq "g"} { set hw [expr {max($hw, [lindex $segs $j 3])}] }
+                    }
+                    set ypad [expr {$yc + $sg * ($hw / 2 + 0.36)}]
+                }
+                r poly $xa $yc $xb $ypad
+                rc poly $xc $ypad [expr {max($l / 2, 0.135)}] 0.165
+                sq pc $xc $ypad 0.085
+                rc li $xc $ypad 0.085 0.165
+            }
+            continue
+        }
+        set wl [expr {$i > 0 ? [lindex $segs $i-1 3] : [lindex $segs $i+1 3]}]
+        set wr [expr {$i < $n - 1 ? [lindex $segs $i+1 3] : $wl}]
+        if {$wl == $wr} {
+            r $dl $xa [expr {$yc - $wl / 2}] $xb [expr {$yc + $wl / 2}]
+        } elseif {$wl < $wr} {
+            r $dl $xa [expr {$yc - $wl / 2}] [expr {$xa + 0.075}] [expr {$yc + $wl / 2}]
+            r $dl [expr {$xa + 0.075}] [expr {$yc - $wr / 2}] $xb [expr {$yc + $wr / 2}]
+        } else {
+            r $dl [expr {$xb - 0.075}] [expr {$yc - $wr / 2}] $xb [expr {$yc + $wr / 2}]
+            r $dl $xa [expr {$yc - $wl / 2}] [expr {$xb - 0.075}] [expr {$yc + $wl / 2}]
+        }
+        switch [expr {[llength $s] > 3 ? [lindex $s 3] : "c"}] {
+            l { set xc [expr {$xa + 0.145}] }
+            r { set xc [expr {$xb - 0.145}] }
+            default { set xc [expr {($xa + $xb) / 2.0}] }
+        }
+        lappend out $xc
+        if {[lindex $s 1] ne "-"} {
+            set h [expr {min($wl, $wr) / 2 - 0.06}]
+            r $cl [expr {$xc - 0.085}] [expr {$yc - $h}] [expr {$xc + 0.085}] [expr {$yc + $h}]
+            r li [expr {$xc - 0.085}] [expr {$yc - $h - 0.08}] [expr {$xc + 0.085}] [expr {$yc + $h + 0.08}]
+        }
+    }
+    return $out
+}
+proc mrow_width {segs} {
+    set n [llength $segs]
+    set x 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        set s [lindex $segs $i]
+        if {[lindex $s 0] eq "c"} {
+            set w [expr {[llength $s] > 2 ? [lindex $s 2] : 0.29}]
+            if {$i > 0 && $i < $n - 1 && [lindex $segs $i-1 3] != [lindex $segs $i+1 3]} { set w [expr {max($w, 0.33)}] }
+        } else { set w [lindex $s 2] }
+        set x [expr {$x + $w}]
+    }
+    return $x
+}
+# a tap strip (p: substrate, n: well) from x1 to x2 centred on y, 0.41 um tall, its contacts strapped to
+# metal1 by local interconnect and mcons
+proc tapstrip {kind x1 x2 y} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    r $d $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    r $c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    r li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
+    r mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+# local interconnect from a contact or pad at (x, y1) to a line at y2, and the mcon onto that line
+proc tapli {x y1 y2} {
+    vl li $x $y1 [expr {$y2 + ($y2 > $y1 ? 0.085 : -0.085)}]
+    mc $x $y2 h
+}
+
+# --- vertical plan (um): rails, rows, lines ---
+set yVSS 0.33 ;   # vss rail, bottom edge
+set yNS 1.305 ;   # SR latch NMOS
+set yPADS 2.165 ; # SR gates' contacts
+set yB 2.585 ;    # SR: qb in local interconnect
+set yA 2.985 ;    # SR: r, q, set in metal1
+set yPS 4.125 ;   # SR latch PMOS
+set yVDD 5.44 ;   # vdd rail
+set yPM 6.415 ;   # StrongARM PMOS: loads and resets
+set yPMG 7.275 ;  # their gate contacts
+set ySH1 7.74 ;   # vss shield
+set yOB 8.14 ;    # outb
+set yY 8.54 ;     # y
+set yX 8.94 ;     # x
+set yOA 9.34 ;    # outa
+set ySH2 9.74 ;   # vss shield
+set yNL 10.89 ;   # NMOS row: cross-coupled pair and input pair
+set yCS 11.99 ;   # cs
+set yMT 12.4 ;    # tail
+set yTL 13.65 ;   # tl line
+set yV2 14.1 ;    # vss rail above the tail
+set yVN 14.61 ;   # vn
+set yVP 15.01 ;   # vp
+set ySH3 15.395 ; # vss shield
+set ySON 15.8 ;   # son
+set ySONB 16.25 ; # sonb
+set yS 16.82 ;    # sampling switches
+set yINN 17.67 ;  # inn
+set yTOP 17.9
+
+# --- vss rail and the SR latch ---
+r m1 0 0 $CW [expr {2 * $yVSS - 0.1}]
+tapstrip p 0.125 [expr {$CW - 0.125}] $yVSS
+# NMOS: r = not(outa), q = nor(r, qb), qb = nor(set, q), set = not(outb); sources on vss. Every region that
+# carries a signal into the gap above is 0.53 um wide, so that the gates' contacts and the regions' local
+# interconnect keep their spacing; the middle region is as wide as the PMOS's q and qb regions with the
+# break between them.
+set ns [mrow n 1.915 $yNS [list \
+    {c r 0.53} [list g outa 0.15 1.0 t $yPADS] {c vss 0.53} [list g r 0.15 0.84 t $yPADS] {c q 0.53} \
+    [list g qb 0.15 0.84 t $yPADS] {c vss 1.09} [list g q 0.15 0.42 t $yPADS] {c qb 0.53} \
+    [list g set 0.15 0.42 t $yPADS] {c vss 0.53} [list g outb 0.15 1.0 t $yPADS] {c set 0.53}]]
+lassign $ns xR gIA xV1 gQ1 xQ gQ2 xV3 gB2 xQB gB1 xV5 gIB xSET
+# PMOS on the same gates: r | MPIA | vdd | MPQ1 | q1 | MPQ2 | q  and  qb | MPB2 | qb1 | MPB1 | vdd | MPIB | set
+set psl {{c r 0.53} {g outa 0.15 0.42} {c vdd 0.53} {g r 0.15 1.68} {c - 0.53} {g qb 0.15 1.68} {c q 0.41 r}}
+set psr {{c qb 0.41 l} {g q 0.15 0.84} {c - 0.53} {g set 0.15 0.84} {c vdd 0.53} {g outb 0.15 0.42} {c set 0.53}}
+set pl [mrow p 1.915 $yPS $psl]
+set pr [mrow p [expr {1.915 + [mrow_width $psl] + 0.27}] $yPS $psr]
+set xPQ [lindex $pl 6]
+set xPQB [lindex $pr 0]
+# the gates run on from the NMOS row's contacts to the PMOS row
+foreach g [list $gIA $gQ1 $gQ2 $gB2 $gB1 $gIB] w {0.42 1.68 1.68 0.84 0.84 0.42} {
+    r poly [expr {$g - 0.075}] $yPADS [expr {$g + 0.075}] [expr {$yPS - $w / 2 - 0.13}]
+}
+# NMOS sources down to the rail, PMOS sources up to vdd
+foreach x [list $xV1 $xV3 $xV5] { vl li $x [expr {$yVSS + 0.1}] $yNS }
+foreach x [list [lindex $pl 2] [lindex $pr 4]] { vl li $x $yPS $yVDD }
+# r and set: NMOS and PMOS drains joined in local interconnect, then in metal1 to the NOR gate's input
+foreach x [list $xR $xSET] { vl li $x $yNS $yPS }
+mc $xR $yA h
+mc $xSET $yA h
+foreach g [list $gQ1 $gB1] { mc $g $yPADS v; vl m1 $g $yPADS $yA 0.14 }
+hl m1 $yA [expr {$xR - 0.145}] [expr {$gQ1 + 0.07}]
+hl m1 $yA [expr {$gB1 - 0.07}] [expr {$xSET + 0.145}]
+# q: NMOS drain, PMOS drain and the gate of MNB2/MPB2 in metal1
+mc $xQ [expr {$yNS + 0.29}] v
+vl m1 $xQ [expr {$yNS + 0.29}] $yA 0.14
+mc $gB2 $yPADS v
+vl m1 $gB2 $yPADS $yA 0.14
+vl li $xPQ $yA $yPS
+mc $xPQ $yA h
+hl m1 $yA [expr {$xQ - 0.07}] [expr {$gB2 + 0.07}]
+# qb: NMOS drain, PMOS drain and the gate of MNQ2/MPQ2 in local interconnect, under q
+vl li $gQ2 $yPADS [expr {$yB + 0.085}]
+vl li $xQB $yNS [expr {$yB + 0.085}]
+vl li $xPQB [expr {$yB - 0.085}] $yPS
+hl li $yB [expr {$gQ2 - 0.085}] [expr {$xQB + 0.085}] 0.17
+# q leaves at the bottom edge in metal2
+v1 $AX $yA
+vl m2 $AX 0 $yA 0.2
+lbl q metal2 $AX 0.1
+
+# --- vdd rail and well ---
+r m1 0 [expr {$yVDD - 0.24}] $CW [expr {$yVDD + 0.24}]
+tapstrip n 0.18 [expr {$CW - 0.18}] $yVDD
+r nwell 0 [expr {$yPS - 0.84 - 0.18}] $CW [expr {$yPM + 0.5 + 0.18}]
+
+# --- StrongARM PMOS: outa | MR1 | vdd | MR3 | x,  outa | MPA | vdd | MPB | outb  ||  outb | MPB | vdd | MPA | outa,
+#     y | MR4 | vdd | MR2 | outb. MPA and MPB each in two halves, A B B A about the axis; the two middle halves
+#     do not share their drain, so that every drain of the pair is one end region, outa's as large as outb's.
+set p2l {{c outa 0.53 l} {g tl 0.15 0.42} {c vdd 0.53} {g tl 0.15 0.42} {c x 0.53 r}}
+set p2r {{c y 0.53 l} {g tl 0.15 0.42} {c vdd 0.53} {g tl 0.15 0.42} {c outb 0.53 r}}
+set p1 [list {c outa 0.53} [list g outb 0.15 1.0 t $yPMG] {c vdd 0.53} [list g outa 0.15 1.0 t $yPMG] {c outb 0.53}]
+set p1r [list {c outb 0.53} [list g outa 0.15 1.0 t $yPMG] {c vdd 0.53} [list g outb 0.15 1.0 t $yPMG] {c outa 0.53}]
+set wp1 [mrow_width $p1]
+set x0 [expr {$AX - 0.135 - $wp1 - 0.27 - [mrow_width $p2l]}]
+set ml [mrow p $x0 $yPM $p2l]
+set ma [mrow p [expr {$AX - 0.135 - $wp1}] $yPM $p1]
+set mb [mrow p [expr {$AX + 0.135}] $yPM $p1r]
+set mr [mrow p [expr {$AX + 0.135 + $wp1 + 0.27}] $yPM $p2r]
+# each reset pair's gates share one contact over their vdd region; tl comes down to it in metal2
+foreach m [list $ml $mr] {
+    lassign $m - ga xv gb
+    foreach g [list $ga $gb] { r poly [expr {$g - 0.075}] $yPM [expr {$g + 0.075}] $yPMG }
+    r poly [expr {$ga - 0.075}] [expr {$yPMG - 0.165}] [expr {$gb + 0.075}] [expr {$yPMG + 0.165}]
+    sq pc $xv $yPMG 0.085
+    rc li $xv $yPMG 0.085 0.165
+    mc $xv $yPMG v
+    v1 $xv $yPMG
+    vl m2 $xv $yPMG $yTL 0.2
+}
+# sources down to vdd
+foreach x [list [lindex $ml 2] [lindex $ma 2] [lindex $mb 2] [lindex $mr 2]] { vl li $x $yVDD $yPM }
+
+# --- the NMOS row: outa | MLA | x | MIP | cs | MIN | y | MLB | outb  ||  its mirror image.
+# The cross-coupled NMOS (3/0.5) and the input pair (3.6/0.5), each device in two halves, both pairs A B B A
+# about the axis. Each half of the input pair shares its drain with a half of the cross-coupled pair, so x
+# and y have no wire but their joins; the two middle halves do not share their drain (outb), so that outa
+# and outb have equal junctions. Gates of the input pair contacted above, those of the cross-coupled pair below.
+set gb [list g outb 0.5 1.5 b]
+set ga [list g outa 0.5 1.5 b]
+set nl [list {c outa} $gb {c x} {g vp 0.5 1.8 t} {c cs} {g vn 0.5 1.8 t} {c y} $ga {c outb}]
+set wnl [mrow_width $nl]
+set n1 [mrow n [expr {$AX - 0.135 - $wnl}] $yNL $nl]
+set n2 [mrow n [expr {$AX + 0.135}] $yNL [lreverse $nl]]
+lassign $n1 nOA1 nG1 nX1 nG2 nCS1 nG3 nY1 nG4 nOB1
+lassign [lreverse $n2] nOA2 nG8 nX2 nG7 nCS2 nG6 nY2 nG5 nOB2
+set yNLB [expr {$yNL - 0.9 - 0.36}]
+set yNLT [expr {$yNL + 0.9 + 0.36}]
+
+# --- the lines between the NMOS and PMOS rows: outa | x | y | outb between two vss shields, a mirror image
+# of itself (x and y, outa and outb swapped), each pair of one length
+# taps: {x y-from y-to net}: local interconnect from a contact or gate contact to the line of its net
+set lineof [dict create outa $yOA x $yX y $yY outb $yOB]
+set taps {}
+foreach x [list $nOA1 $nOA2] { lappend taps [list $x $yNL outa] }
+foreach x [list $nG4 $nG5] { lappend taps [list $x $yNLB outa] }
+foreach x [list $nOB1 $nOB2] { lappend taps [list $x $yNL outb] }
+foreach x [list $nG1 $nG8] { lappend taps [list $x $yNLB outb] }
+foreach x [list $nX1 $nX2] { lappend taps [list $x $yNL x] }
+foreach x [list $nY1 $nY2] { lappend taps [list $x $yNL y] }
+lappend taps [list [lindex $ml 0] $yPM outa] [list [lindex $mr 4] $yPM outb]
+lappend taps [list [lindex $ma 0] $yPM outa] [list [lindex $mb 4] $yPM outa]
+lappend taps [list [lindex $ma 4] $yPM outb] [list [lindex $mb 0] $yPM outb]
+lappend taps [list [lindex $mr 0] $yPM y]
+# the x reset's tap joins the row's x tap beside it on the x line
+vl li [lindex $ml 4] $yPM [expr {$yX + 0.085}]
+hl li $yX $nX1 [lindex $ml 4] 0.17
+# draw the taps, one mcon a net and place on a line; stop on taps of different nets that come too close
+set done {}
+foreach t $taps {
+    lassign $t x y0 net
+    set y1 [dict get $lineof $net]
+    vl li $x $y0 [expr {$y1 + ($y1 > $y0 ? 0.085 : -0.085)}]
+    set dup 0
+    foreach d $done { if {[lindex $d 1] eq $net && abs([lindex $d 0] - $x) < 0.36} { set dup 1 } }
+    if {!$dup} { mc $x $y1 h; lappend done [list $x $net] }
+}
+foreach t $taps {
+    foreach u $taps {
+        lassign $t xa ya na; lassign $u xb yb nb
+        if {$na ne $nb && abs($xa - $xb) < 0.339 && $ya != $yb} {
+            set la [dict get $lineof $na]; set lb [dict get $lineof $nb]
+            # a row tap runs down to its line, a PMOS tap up to its line: they meet if the PMOS line is higher
+            if {($ya > $yb && $lb >= $la - 0.2) || ($yb > $ya && $la >= $lb - 0.2)} { error "taps of two nets too close: $t $u" }
+        }
+    }
+}
+# line ends: each pair's two lines are mirror images
+proc span {net} {
+    global taps
+    set xs {}
+    foreach t $taps { if {[lindex $t 2] eq $net} { lappend xs [lindex $t 0] } }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+lassign [span outa] a1 a2
+lassign [span outb] b1 b2
+set l [expr {min($a1, [mx $b2]) - 0.145}]
+set h [expr {max($a2, [mx $b1]) + 0.145}]
+hl m1 $yOA $l $h
+hl m1 $yOB [mx $h] [mx $l]
+lassign [span x] a1 a2
+lassign [span y] b1 b2
+set l [expr {min($a1, [mx $b2], $nX1) - 0.145}]
+set h [expr {max($a2, [mx $b1]) + 0.145}]
+hl m1 $yX $l $h
+hl m1 $yY [mx $h] [mx $l]
+foreach y [list $ySH1 $ySH2] { hl m1 $y 0.0 $CW }
+
+# the PMOS row's gates up to their lines in metal2: in local interconnect, outa's would run 0.35 um beside
+# the NMOS row's y taps from the y line to the outa line, where no outb tap runs beside an x tap
+foreach {x net} [list [lindex $ma 3] outa [lindex $mb 1] outa [lindex $ma 1] outb [lindex $mb 3] outb] {
+    mc $x $yPMG v
+    v1 $x $yPMG
+    v1h $x [dict get $lineof $net]
+    vl m2 $x $yPMG [dict get $lineof $net] 0.2
+}
+# outb crosses x and y as often as outa: the row's outb taps cross both lines, and so do the PMOS row's outa
+# taps, which are one more; two stubs of outb across them make the count equal
+foreach x [list 2.4 [mx 2.4]] { vl li $x [expr {$yOB - 0.085}] [expr {$yX + 0.2}]; mc $x $yOB h }
+
+# outa and outb down to the SR latch's inverters in metal2, each crossing the other's line
+v1 $gIA $yPADS
+mc $gIA $yPADS v
+v1 $gIB $yPADS
+mc $gIB $yPADS v
+v1h $gIA $yOA
+v1h $gIB $yOB
+vl m2 $gIA $yPADS [expr {$yOA + 0.13}] 0.2
+vl m2 $gIB $yPADS [expr {$yOA + 0.13}] 0.2
+
+# --- cs and the tail ---
+# cs joins the two source regions in metal1 above the row; the line reaches past the outer input gates' taps
+# as well, so that vp's taps cross it as vn's do
+foreach x [list $nCS1 $nCS2] { tapli $x $yNL $yCS }
+hl m1 $yCS [expr {$nG2 - 0.3}] [expr {$nG7 + 0.3}]
+# MT (1/0.5) in two halves with one drain: vss | MT | cs | MT | vss on the axis, gates contacted above and
+# taken up to tl in metal2
+set mt [mrow n [expr {$AX - 0.935}] $yMT {{c vss} {g tl 0.5 0.5 t} {c cs} {g tl 0.5 0.5 t} {c vss}}]
+lassign $mt mv1 mg1 mcs mg2 mv2
+tapli $mcs $yMT $yCS
+set yMTG [expr {$yMT + 0.25 + 0.36}]
+foreach g [list $mg1 $mg2] { mc $g $yMTG v; v1 $g $yMTG; vl m2 $g $yMTG $yTL 0.2 }
+foreach x [list $mv1 $mv2] { vl li $x $yMT [expr {$yV2 + 0.085}]; mc $x $yV2 h }
+
+# --- tl line ---
+hl m2 $yTL 0 $CW 0.3
+
+# --- vss rail above the tail, tapped at both ends ---
+r m1 0 [expr {$yV2 - 0.24}] $CW [expr {$yV2 + 0.24}]
+tapstrip p 0.3 1.9 $yV2
+tapstrip p [mx 1.9] [mx 0.3] $yV2
+
+# --- lines of vn and vp between two vss lines, each the other's mirror image; the input pair's gates up
+# to them ---
+set xd 0.43
+hl m1 $yVP [expr {$xd - 0.13}] [expr {$nG7 + 0.145}]
+hl m1 $yVN [mx [expr {$nG7 + 0.145}]] [mx [expr {$xd - 0.13}]]
+foreach x [list $nG2 $nG7] { tapli $x $yNLT $yVP }
+foreach x [list $nG3 $nG6] { tapli $x $yNLT $yVN }
+hl m1 $ySH3 0 $CW
+# both vss lines doubled in metal2, so that tl below and son above reach vn and vp alike
+hl m2 $yV2 0 $CW 0.2
+hl m2 $ySH3 0 $CW 0.2
+# the shield joined to the vss rail in metal2, at the vp line's left end and the vn line's right end
+foreach x [list 1.2 [mx 1.2]] { v1 $x $yV2; v1h $x $ySH3; vl m2 $x $yV2 $ySH3 0.2 }
+# vss from the rails down to the bottom one at both edges: metal1 across tl, then metal2
+foreach x [list 0.3 [mx 0.3]] {
+    vl m1 $x [expr {$yTL - 0.45}] $yV2 0.26
+    v1 $x [expr {$yTL - 0.45}]
+    vl m2 $x $yVSS [expr {$yTL - 0.45}] 0.26
+    v1 $x $yVSS
+    v1h $x $ySH1
+    v1h $x $ySH2
+}
+
+# --- son and sonb, then the sampling switches: inp | MSNP | vp  [well vp: tap | vp | MSPP | inp], and its
+# mirror image for inn and vn. Gates contacted below, on son and sonb; inputs joined above; inn alone at
+# the top edge, so that neither input line runs beside a switching line. The PMOS switch (lvt 0.42/0.35)
+# stands in its own well, tied to its sampled node by a butted tap; the wells of vp and vn are 1.27 um apart.
+hl m2 $ySON 0 $CW 0.26
+hl m2 $ySONB 0 $CW 0.26
+set sn {{c inp} {g son 0.15 0.84 b} {c vp}}
+set sp {{c vp 0.33} {g sonb 0.35 0.42 b} {c inp}}
+set xw [expr {$AX - 0.635}]
+set xsp [expr {$xw - 0.18 - [mrow_width $sp]}]
+set xtap [expr {$xsp - 0.4}]
+set xsn [expr {$xtap - 0.18 - 0.34 - [mrow_width $sn]}]
+foreach side {l r} {
+    if {$side eq "l"} {
+        set a [mrow n $xsn $yS $sn]
+        set b [mrow plvt $xsp $yS $sp]
+        set t1 $xtap; set t2 [expr {$xtap + 0.4}]; set tc [expr {$xtap + 0.205}]
+        set w1 [expr {$xtap - 0.18}]; set w2 $xw
+        lassign $a xi gs xv
+        lassign $b xv2 gsb xi2
+    } else {
+        set b [mrow plvt [mx [expr {$xsp + [mrow_width $sp]}]] $yS [lreverse $sp]]
+        set a [mrow n [mx [expr {$xsn + [mrow_width $sn]}]] $yS [lreverse $sn]]
+        set t1 [mx [expr {$xtap + 0.4}]]; set t2 [mx $xtap]; set tc [mx [expr {$xtap + 0.205}]]
+        set w1 [mx $xw]; set w2 [mx [expr {$xtap - 0.18}]]
+        lassign $a xv gs xi
+        lassign $b xi2 gsb xv2
+    }
+    # butted tap of the well on the sampled node
+    r nsd $t1 [expr {$yS - 0.21}] $t2 [expr {$yS + 0.21}]
+    r nsc [expr {$tc - 0.085}] [expr {$yS - 0.085}] [expr {$tc + 0.085}] [expr {$yS + 0.085}]
+    r nwell $w1 [expr {$yS - 0.42}] $w2 [expr {$yS + 0.42}]
+    # the sampled node: both switches and the tap in local interconnect
+    hl li $yS $xv $xv2 0.17
+    # the input: both switches in metal1 above the row
+    mc $xi [expr {$yS + 0.145}] h
+    mc $xi2 [expr {$yS + 0.145}] h
+    hl m1 [expr {$yS + 0.145}] [expr {min($xi, $xi2) - 0.145}] [expr {max($xi, $xi2) + 0.145}]
+    # gates down to son and sonb
+    mc $gs [expr {$yS - 0.78}] v
+    vl m1 $gs $ySON [expr {$yS - 0.78}] 0.26
+    v1h $gs $ySON
+    mc $gsb [expr {$yS - 0.57}] v
+    v1 $gsb $ySONB
+    # the tap and the PMOS switch's contact joined below the row, and the node's way down from there
+    set xvv($side) [expr {($t1 + $t2) / 2 + ($side eq "l" ? 0.08 : -0.08)}]
+    r li [expr {min($tc, $xv2) - 0.085}] [expr {$yS - 0.25}] [expr {max($tc, $xv2) + 0.085}] $yS
+}
+# sampled nodes down to their lines in local interconnect, across son, sonb and the shield
+vl li $xvv(l) [expr {$yVP - 0.085}] [expr {$yS - 0.2}]
+mc $xvv(l) $yVP h
+vl li $xvv(r) [expr {$yVN - 0.085}] [expr {$yS - 0.2}]
+mc $xvv(r) $yVN h
+# inp from the bitline at the top edge; inn from its line along the top edge
+set xinp 2.4
+vl m1 $xinp [expr {$yS + 0.145}] $yTOP 0.2
+vl m1 [mx $xinp] [expr {$yS + 0.145}] $yINN 0.2
+v1h [mx $xinp] $yINN
+hl m2 $yINN 0 $CW 0.26
+# a vss line in metal2 between inn and sonb: along the whole cell they would couple by 0.3 fF (17 latches'
+# worth of sonb kicking vref), against inp's 0.08 fF; tied to the shield below at both edges in metal1
+set ySH4 [expr {$yINN - 0.4}]
+hl m2 $ySH4 0 $CW 0.2
+foreach x [list 0.3 [mx 0.3]] { vl m1 $x $ySH3 $ySH4 0.26; v1h $x $ySH4 }
+
+# --- capacitors: CP | CN (2.1 x 2.1, to vss) over the NMOS row, CCP | CCN (1 x 1, to tl) over the vn and vp
+# lines, each pair on one bottom plate; a bottom plate stands 1.2 um from other metal3 (capm.2b), a top plate
+# 1.34 um (capm.11). Each top plate rises in metal4 to its sampled node, dropped at its line's outer end.
+set cpx [expr {$AX - 0.42 - 1.05}]
+set cpy1 [expr {$ySH2 + 0.14 + 0.1}]
+set cpy [expr {$cpy1 + 1.05}]
+set ccy1 [expr {$yTL + 0.14 + 0.1}]
+set ccy [expr {$ccy1 + 0.5}]
+foreach s {-1 1} {
+    set xc [expr {$AX + $s * ($AX - $cpx)}]
+    r mimcap [expr {$xc - 1.05}] $cpy1 [expr {$xc + 1.05}] [expr {$cpy1 + 2.1}]
+    sq mimcc $xc $cpy 0.16
+    r mimcap [expr {$xc - 0.5}] $ccy1 [expr {$xc + 0.5}] [expr {$ccy1 + 1.0}]
+    sq mimcc $xc $ccy 0.16
+}
+# bottom plates: vss across the cell, on the vss lines at both edges; tl on its line
+r m3 0.1 [expr {$cpy1 - 0.14}] [mx 0.1] [expr {$cpy1 + 2.24}]
+r m3 [expr {$cpx - 0.64}] [expr {$yTL - 0.2}] [mx [expr {$cpx - 0.64}]] [expr {$yVP + 0.515}]
+foreach x [list 0.3 [mx 0.3]] { v2 $x $yNL }
+foreach x [list 2.6 $AX [mx 2.6]] { v2 $x $yTL }
+# top plates: metal4 from CP up to CCP and across to the drop at the line's outer end, both drops between
+# the two lines
+set ydr [expr {($yVP + $yVN) / 2}]
+foreach {s y} [list -1 $ydr 1 $ydr] {
+    set xc [expr {$AX + $s * ($AX - $cpx)}]
+    set xdd [expr {$s < 0 ? $xd : [mx $xd]}]
+    vl m4 $xc [expr {$cpy - 0.2}] [expr {$yVP + 0.2}] 0.4
+    hl m4 $y [expr {min($xc, $xdd) - 0.2}] [expr {max($xc, $xdd) + 0.2}] 0.4
+    v3 $xdd $y
+    rc m3 $xdd $y 0.19 0.33
+    v2 $xdd $y
+    v1h $xdd $y
+}
+
+# --- ports ---
+lbl inp metal1 $xinp [expr {$yTOP - 0.05}]
+lbl inn metal2 0.2 $yINN
+lbl son metal2 0.2 $ySON
+lbl sonb metal2 0.2 $ySONB
+lbl tl metal2 0.2 $yTL
+lbl vdd metal1 0.2 $yVDD
+lbl vss metal1 0.2 $yVSS
+select top cell
+gds write $out/sense_latch.gds
 puts "sense core layout written to $out"
 quit -noprompt
