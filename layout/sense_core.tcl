@@ -421,7 +421,7 @@ proc track_class {net} { return $net }
 # stand in two tiers), rows of devices sharing diffusion, each net drawn where its devices stand. Left of the
 # axis x = 4.5 stands the inp side (vp, outa, x, r), right of it the inn side (vn, outb, y, set), each the
 # other's mirror image; the matched pairs straddle the axis, each device in two halves laid A B B A. The lines
-# that all 17 latches share (inn, son, sonb, tl, vdd, vss) run straight across the cell, so that cells abut.
+# that all 17 latches share (inn, son, sonb, tl, tlc, vdd, vss) run straight across the cell, so that cells abut.
 # From the bottom: vss; the SR latch and its two inverters (NMOS row, PMOS row on shared gates); vdd; the
 # StrongARM's PMOS (loads and resets); the lines of outa, x, y and outb between two vss shields; the NMOS row
 # (cross-coupled pair and input pair, each half of one sharing its diffusion with a half of the other); cs;
@@ -873,9 +873,10 @@ set ySH4 [expr {$yINN - 0.4}]
 hl m2 $ySH4 0 $CW 0.2
 foreach x [list 0.3 [mx 0.3]] { vl m1 $x $ySH3 $ySH4 0.26; v1h $x $ySH4 }
 
-# --- capacitors: CP | CN (2.1 x 2.1, to vss) over the NMOS row, CCP | CCN (1 x 1, to tl) over the vn and vp
+# --- capacitors: CP | CN (2.1 x 2.1, to vss) over the NMOS row, CCP | CCN (1 x 1, to tlc) over the vn and vp
 # lines, each pair on one bottom plate; a bottom plate stands 1.2 um from other metal3 (capm.2b), a top plate
-# 1.34 um (capm.11). Each top plate rises in metal4 to its sampled node, dropped at its line's outer end.
+# 1.34 um (capm.11). Each top plate rises in metal4 to its sampled node, dropped at its line's outer end. The
+# tlc line is the compensation capacitors' bottom plate carried across the cell in metal3, over tl.
 set cpx [expr {$AX - 0.42 - 1.05}]
 set cpy1 [expr {$ySH2 + 0.14 + 0.1}]
 set cpy [expr {$cpy1 + 1.05}]
@@ -888,11 +889,11 @@ foreach s {-1 1} {
     r mimcap [expr {$xc - 0.5}] $ccy1 [expr {$xc + 0.5}] [expr {$ccy1 + 1.0}]
     sq mimcc $xc $ccy 0.16
 }
-# bottom plates: vss across the cell, on the vss lines at both edges; tl on its line
+# bottom plates: vss across the cell, on the vss lines at both edges; tlc, from edge to edge as its line
 r m3 0.1 [expr {$cpy1 - 0.14}] [mx 0.1] [expr {$cpy1 + 2.24}]
 r m3 [expr {$cpx - 0.64}] [expr {$yTL - 0.2}] [mx [expr {$cpx - 0.64}]] [expr {$yVP + 0.515}]
 foreach x [list 0.3 [mx 0.3]] { v2 $x $yNL }
-foreach x [list 2.6 $AX [mx 2.6]] { v2 $x $yTL }
+r m3 0 [expr {$yTL - 0.2}] $CW [expr {$yTL + 0.2}]
 # top plates: metal4 from CP up to CCP and across to the drop at the line's outer end, both drops between
 # the two lines
 set ydr [expr {($yVP + $yVN) / 2}]
@@ -913,6 +914,7 @@ lbl inn metal2 0.2 $yINN
 lbl son metal2 0.2 $ySON
 lbl sonb metal2 0.2 $ySONB
 lbl tl metal2 0.2 $yTL
+lbl tlc metal3 0.2 $yTL
 lbl vdd metal1 0.2 $yVDD
 lbl vss metal1 0.2 $yVSS
 select top cell

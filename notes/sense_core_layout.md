@@ -25,7 +25,7 @@ extracted) with layout/plot.py.
   that is its body in the schematic (the output for PL, the odd input for PH). A substrate tap after
   each pair.
 - rbl_precharge: the PMOS in its guard ring, body tied to its vdd source.
-- sense_latch (27 MOS, 4 MIM; its switch and tail timing, son, sonb and tl, comes from the shared
+- sense_latch (27 MOS, 4 MIM; its switch and tail timing, son, sonb, tl and tlc, comes from the shared
   sense_timer): 9.0 um wide, two column pitches, so that the latches of even and odd columns stand in two
   tiers; 17.9 um tall. No generator, track channel or router: a few procs paint a row of devices on one
   diffusion (`mrow`), local interconnect, mcons and vias, and each device and wire is placed in the script.
@@ -53,11 +53,12 @@ extracted) with layout/plot.py.
     below on son and sonb, inputs joined in metal1 above; inp rises to the top edge in metal1 for the
     bitline; a vss line in metal2, then inn (metal2) along the top edge.
   - CP | CN (2.1 x 2.1 um, one vss bottom plate across the cell, its vias on the vss straps at both edges)
-    over the NMOS row; CCP | CCN (1 x 1 um, one tl bottom plate, its vias on tl) over the vn and vp lines.
+    over the NMOS row; CCP | CCN (1 x 1 um, one tlc bottom plate) over the vn and vp lines; the plate's
+    metal3 runs on from edge to edge over tl as the tlc line.
     Each top plate rises in metal4 to its sampled node, dropped at its line's outer end, 1.36 um from any
     capacitor (capm.11).
   - The lines that all 17 latches share run straight across, edge to edge: inn, son, sonb, tl (metal2),
-    vdd and vss (metal1); vss is tied top to bottom by metal2 straps at both edges.
+    tlc (metal3), vdd and vss (metal1); vss is tied top to bottom by metal2 straps at both edges.
 
 ## Matching (sense_latch)
 
@@ -84,16 +85,17 @@ extracted) with layout/plot.py.
 ## Extracted wiring (sense_latch)
 
 `signoff extract signoff/sense_core.toml sense_latch` (build/extracted/sense_latch.spice, capacitance only):
-each net's wiring, its capacitance to the substrate and to every other net. 46.05 fF in all (signoff's
+each net's wiring, its capacitance to the substrate and to every other net. 47.02 fF in all (signoff's
 sense_latch.wiring_fF).
 
 | net | wiring (fF) | switches at every read |
 |---|---|---|
 | outa | 7.64 | yes |
-| tl | 7.54 | yes |
+| tl | 5.82 | yes |
+| tlc | 3.11 | yes |
 | outb | 7.46 | yes |
-| vp | 5.34 | yes |
-| vn | 5.30 | yes |
+| vp | 5.38 | yes |
+| vn | 5.34 | yes |
 | y | 2.92 | yes |
 | x | 2.90 | yes |
 | son | 2.90 | yes |
@@ -102,15 +104,15 @@ sense_latch.wiring_fF).
 | set | 1.18 | yes |
 | r | 1.14 | yes |
 | inp | 0.82 | yes (bitline load) |
-| vss | 30.16 | no |
+| vss | 30.61 | no |
 | vdd | 7.80 | no |
 | inn | 2.22 | no (vref, shared) |
 | q, qb, q1, qb1 | 1.73, 1.11, 0.09, 0.04 | no (move only when the data changes) |
 
-Summed over the nets that switch at every read, each net's total: 48.95 fF (budget 60 fF); counting each
-capacitor that touches such a net once: 37.39 fF. The old drawn latch had 282 fF in all.
+Summed over the nets that switch at every read, each net's total: 50.43 fF (budget 60 fF); counting each
+capacitor that touches such a net once: 38.35 fF. The old drawn latch had 282 fF in all.
 
-Pairs (fF): vp-vss 3.145 and vn-vss 3.080, vp-tl 0.501 and vn-tl 0.507, vp-cs 0.188 and vn-cs 0.204,
+Pairs (fF): vp-vss 3.123 and vn-vss 3.058, vp-tlc 0.470 and vn-tlc 0.476, vp-tl 0.098 and vn-tl 0.092, vp-cs 0.188 and vn-cs 0.204,
 vp-sonb 0.103 and vn-sonb 0.105, vp-son 0.046 and vn-son 0.046, vp-x 0.090 and vn-y 0.085, vp-vn 1.026;
 outa-vss 2.984 and outb-vss 2.811, outa-x 1.042 and outb-y 1.028, outa-y 0.508 and outb-x 0.479,
 outa-tl 0.308 and outb-tl 0.356, outa-r 0.243 and outb-set 0.256, outa-outb 1.655; x 2.898 and y 2.918;
@@ -135,6 +137,8 @@ regular. The latch was drawn that way first (94.3 x 33.0 um, 282 fF of wiring); 
   pex and faults pass, SIGNOFF PARTIAL (the rest not asked for). drc: zero errors in Magic and in the kit's
   KLayout deck for all four cells; lvs: netgen matches all four (sense_latch 31 devices after parallel
   halves are merged, 8 ports); pex: wiring string 58.9 fF, tree 974 fF, precharge 2.5 fF, latch 46.05 fF.
+  With the compensation capacitors moved from tl to tlc (9 ports), the same checks
+  (`signoff run signoff/sense_core.toml --only drc,lvs,pex`) pass, and the latch has 47.02 fF.
   Areas: sense_latch.area_um2 = 161.1. The row sense_core was not run: its bench is being rewritten for
   the shared timing (son, sonb, tl).
 - faults: tests/faults/string_dummy_open.patch still applies to the script (at an offset) and fails
