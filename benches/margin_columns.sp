@@ -55,9 +55,34 @@ xmr12 vddp tl vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 + nrd=0.6905 nrs=0.6905 mult={2*n} m={2*n}
 
 * Each column's wire, as in column: 16 cells at 3.5 um plus 10 um to the periphery, 66 um of metal 2 at
-* 0.2 fF/um, 13 fF. With its 15 other cells, n times: RBL 13 + 15 x 0.34 = 18.1 fF, WBL and WBLB
-* 13 + 15 x 0.29 = 17.4 fF (a cell's load on its pin at tt, 1.2 to 1.8 V, from a ramp on the pin).
-cload_rbl rbl vss {n*18.1f}
+* 0.2 fF/um, 13 fF, and RBL 18 um more across the first tier of latches, 17 fF. With its 15 other cells,
+* n times: RBL 17 + 15 x 0.34 = 22.1 fF, WBL and WBLB 13 + 15 x 0.29 = 17.4 fF (a cell's load on its pin at
+* tt, 1.2 to 1.8 V, from a ramp on the pin).
+cload_rbl rbl vss {n*22.1f}
 cload_wbl wbl vss {n*17.4f}
 cload_wblb wblb vss {n*17.4f}
+
+* The drawn latch's wiring, n times, so that these front ends load their bitlines, vref and the shared lines
+* as the drawn latches of column 0 and the replica do. From its extraction (capacitance only, signoff extract
+* signoff/sense_core.toml sense_latch, of layout/sense_core.tcl): each net's total as one capacitor to vss,
+* except vp to inp and vn to inn, which stand between the two nets: the closed switch joins them while the
+* latch samples, so to vss they would load the bitline and vref with a charge they do not carry. The lines
+* son, sonb, tl, tlc and inn are the latch's stretch of them (9 um).
+* vp 5.38 fF in all, 0.18 of it to inp; vn 5.34, 0.19 to inn
+cwire_vp vp vss {n*5.20f}
+cwire_vp_rbl vp rbl {n*0.18f}
+cwire_vn vn vss {n*5.15f}
+cwire_vn_vref vn vref {n*0.19f}
+* inp 0.82 fF less 0.18 to vp; inn (vref's line in the cell) 2.22 less 0.19 to vn
+cwire_rbl rbl vss {n*0.64f}
+cwire_vref vref vss {n*2.03f}
+* the shared timing lines' stretch in the cell
+cwire_son son vss {n*2.90f}
+cwire_sonb sonb vss {n*2.30f}
+cwire_tl tl vss {n*5.82f}
+cwire_tlc tlc vss {n*3.11f}
+* the pair's drains and source
+cwire_x x_in vss {n*2.90f}
+cwire_y y_in vss {n*2.92f}
+cwire_cs cs vss {n*1.52f}
 .ends margin_column_group

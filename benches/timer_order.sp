@@ -81,85 +81,86 @@ xc15 wbl15 wblb15 wwl5 rbl15 rwl5 rwlb5 vdd 0 bitcell10t
 .ic v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0 v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.qb)=0 v(xc15.qb)=0
 
 * columns: precharge, write driver and the wires of column (16 cells at 3.5 um plus 10 um to the
-* periphery, metal 2 at 0.2 fF/um: 13 fF on RBL, WBL and WBLB), plain capacitors
+* periphery, metal 2 at 0.2 fF/um: 13 fF on WBL and WBLB; RBL 18 um more across the first tier of latches,
+* 17 fF), plain capacitors
 xpc0 pchb rbl0 vdd rbl_precharge
 xwd0 d wen wbl0 wblb0 vddp 0 write_driver
-crbl0 rbl0 0 13f
+crbl0 rbl0 0 17f
 cwbl0 wbl0 0 13f
 cwblb0 wblb0 0 13f
 xpc1 pchb rbl1 vdd rbl_precharge
 xwd1 d wen wbl1 wblb1 vddp 0 write_driver
-crbl1 rbl1 0 13f
+crbl1 rbl1 0 17f
 cwbl1 wbl1 0 13f
 cwblb1 wblb1 0 13f
 xpc2 pchb rbl2 vdd rbl_precharge
 xwd2 d wen wbl2 wblb2 vddp 0 write_driver
-crbl2 rbl2 0 13f
+crbl2 rbl2 0 17f
 cwbl2 wbl2 0 13f
 cwblb2 wblb2 0 13f
 xpc3 pchb rbl3 vdd rbl_precharge
 xwd3 d wen wbl3 wblb3 vddp 0 write_driver
-crbl3 rbl3 0 13f
+crbl3 rbl3 0 17f
 cwbl3 wbl3 0 13f
 cwblb3 wblb3 0 13f
 xpc4 pchb rbl4 vdd rbl_precharge
 xwd4 d wen wbl4 wblb4 vddp 0 write_driver
-crbl4 rbl4 0 13f
+crbl4 rbl4 0 17f
 cwbl4 wbl4 0 13f
 cwblb4 wblb4 0 13f
 xpc5 pchb rbl5 vdd rbl_precharge
 xwd5 d wen wbl5 wblb5 vddp 0 write_driver
-crbl5 rbl5 0 13f
+crbl5 rbl5 0 17f
 cwbl5 wbl5 0 13f
 cwblb5 wblb5 0 13f
 xpc6 pchb rbl6 vdd rbl_precharge
 xwd6 d wen wbl6 wblb6 vddp 0 write_driver
-crbl6 rbl6 0 13f
+crbl6 rbl6 0 17f
 cwbl6 wbl6 0 13f
 cwblb6 wblb6 0 13f
 xpc7 pchb rbl7 vdd rbl_precharge
 xwd7 d wen wbl7 wblb7 vddp 0 write_driver
-crbl7 rbl7 0 13f
+crbl7 rbl7 0 17f
 cwbl7 wbl7 0 13f
 cwblb7 wblb7 0 13f
 xpc8 pchb rbl8 vdd rbl_precharge
 xwd8 d wen wbl8 wblb8 vddp 0 write_driver
-crbl8 rbl8 0 13f
+crbl8 rbl8 0 17f
 cwbl8 wbl8 0 13f
 cwblb8 wblb8 0 13f
 xpc9 pchb rbl9 vdd rbl_precharge
 xwd9 d wen wbl9 wblb9 vddp 0 write_driver
-crbl9 rbl9 0 13f
+crbl9 rbl9 0 17f
 cwbl9 wbl9 0 13f
 cwblb9 wblb9 0 13f
 xpc10 pchb rbl10 vdd rbl_precharge
 xwd10 d wen wbl10 wblb10 vddp 0 write_driver
-crbl10 rbl10 0 13f
+crbl10 rbl10 0 17f
 cwbl10 wbl10 0 13f
 cwblb10 wblb10 0 13f
 xpc11 pchb rbl11 vdd rbl_precharge
 xwd11 d wen wbl11 wblb11 vddp 0 write_driver
-crbl11 rbl11 0 13f
+crbl11 rbl11 0 17f
 cwbl11 wbl11 0 13f
 cwblb11 wblb11 0 13f
 xpc12 pchb rbl12 vdd rbl_precharge
 xwd12 d wen wbl12 wblb12 vddp 0 write_driver
-crbl12 rbl12 0 13f
+crbl12 rbl12 0 17f
 cwbl12 wbl12 0 13f
 cwblb12 wblb12 0 13f
 xpc13 pchb rbl13 vdd rbl_precharge
 xwd13 d wen wbl13 wblb13 vddp 0 write_driver
-crbl13 rbl13 0 13f
+crbl13 rbl13 0 17f
 cwbl13 wbl13 0 13f
 cwblb13 wblb13 0 13f
 xpc14 pchb rbl14 vdd rbl_precharge
 xwd14 d wen wbl14 wblb14 vddp 0 write_driver
-crbl14 rbl14 0 13f
+crbl14 rbl14 0 17f
 cwbl14 wbl14 0 13f
 cwblb14 wblb14 0 13f
 xpc15 pchb rbl15 vdd rbl_precharge
 xwd15 d wen wbl15 wblb15 vddp 0 write_driver
-crbl15 rbl15 0 13f
+crbl15 rbl15 0 17f
 cwbl15 wbl15 0 13f
 cwblb15 wblb15 0 13f
 * columns 0 and 15, whose bitlines the bench measures, carry the rest of a column: the 15 cells of the other
@@ -208,11 +209,12 @@ xsense15 rbl15 vref son sonb tl tlc q15 vddp 0 sense_latch
 .ic v(xc15r14.q)=0 v(xc15r14.qb)={vdd} v(xc15r15.q)={vdd} v(xc15r15.qb)=0
 * vref: a calibrated code of 20 (VDD/2 + 20 VDD/64) through the tree's output resistance, about 5 k. While they
 * sample, the 15 other latches hang their vn side on it: the 2.1 x 2.1 um MIM sample capacitor (about 10.4 fF at
-* 2 fF/um2 and 0.19 fF/um of edge) and the 1 x 1 um tail-coupling one (2.8 fF), 13.2 fF each, 198 fF; and the
-* line along the 17 latches and the tree, 30 fF, as in yarrow_core
+* 2 fF/um2 and 0.19 fF/um of edge) and the 1 x 1 um tail-coupling one (2.8 fF), 13.2 fF each, and the drawn
+* latch's vn and inn wiring (5.34 and 2.22 fF), 20.8 fF each, 312 fF; and the line outside the cells to the
+* tree, 18 fF, as in yarrow_core
 vvref vref_src 0 {vdd * 52 / 64}
 rvref vref_src vref 5k
-cvref vref 0 228f
+cvref vref 0 330f
 * the latches' outputs: the output drivers' inputs, a gate each, 2 fF
 cq0 q0 0 2f
 cq15 q15 0 2f
@@ -223,15 +225,16 @@ crblrep rbl_rep 0 13f
 * sae runs from the timer to sense_timer beside it, about 10 um (2 fF, as in yarrow_core). son, sonb, tl and
 * tlc: two latches are here; the other 15 each hang their switches' gates, tail, resets and compensation
 * capacitors on them (son two 0.84/0.15 NMOS gates, about 2.6 fF; sonb two 0.42/0.35 lvt PMOS gates, about
-* 3.0 fF; tl the 1/0.5 tail and four 0.42/0.15 resets, about 7.5 fF; tlc two 2.76 fF MIMs, 5.5 fF), and each
-* line along the 17 latches is 16 fF as in yarrow_core: son 15 x 2.6 + 16 = 55 fF, sonb 15 x 3.0 + 16 = 61 fF,
-* tl 15 x 7.5 + 16 = 128.5 fF, tlc 15 x 5.5 + 16 = 98.5 fF;
+* 3.0 fF; tl the 1/0.5 tail and four 0.42/0.15 resets, about 7.5 fF; tlc two 2.76 fF MIMs, 5.5 fF) and the
+* line's stretch in each drawn latch (its extraction: son 2.9, sonb 2.3, tl 5.82, tlc 3.11 fF), and each line
+* runs 23 um outside the cells (5 fF, as in yarrow_core): son 15 x 5.5 + 5 = 87.5 fF, sonb 15 x 5.3 + 5 =
+* 84.5 fF, tl 15 x 13.32 + 5 = 204.8 fF, tlc 15 x 8.61 + 5 = 134.2 fF;
 * wen and pchb: their 16 drivers and precharges are here, so their wires alone, as in yarrow_core
 csae sae 0 2f
-cson son 0 55f
-csonb sonb 0 61f
-ctl tl 0 128.5f
-ctlc tlc 0 98.5f
+cson son 0 87.5f
+csonb sonb 0 84.5f
+ctl tl 0 204.8f
+ctlc tlc 0 134.2f
 cwen wen 0 16f
 cpchb pchb 0 16f
 

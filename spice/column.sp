@@ -30,8 +30,10 @@ xprecharge pchb rbl vdd rbl_precharge
 xwrite d wen wbl wblb vddp vss write_driver
 xsense rbl vref son sonb tl tlc q vddp vss sense_latch
 
-* wire estimates: 16 cells at 3.5 um plus 10 um to the periphery, metal 2 at 0.2 fF/um
-cwire_rbl rbl vss 13f
+* wire estimates: 16 cells at 3.5 um plus 10 um to the periphery, metal 2 at 0.2 fF/um, 13 fF; the read
+* bitline runs on across the first tier of latches (17.9 um) to its latch, or past it, so that every column's
+* and the replica's bitline is alike: 84 um, 17 fF
+cwire_rbl rbl vss 17f
 cwire_wbl wbl vss 13f
 cwire_wblb wblb vss 13f
 .ends column

@@ -28,7 +28,7 @@ xwrite drep wen wbl wblb vddp vss write_driver_x16
 xsense rbl vref son sonb tl tlc qr vddp vss sense_latch
 
 * wire estimates, as in the array column
-cwire_rbl rbl vss 13f
+cwire_rbl rbl vss 17f
 cwire_wbl wbl vss 13f
 cwire_wblb wblb vss 13f
 .ends replica_column

@@ -198,17 +198,18 @@ cwire_rwl_rep rwl_rep vss 16f
 cwire_rwlb_rep rwlb_rep vss 16f
 cwire_wl_dummy wl_dummy vss 16f
 
-* wire estimates: control lines (pchb, wen and the latches' son, sonb, tl, tlc) along 17 columns, vref along
-* 17 latches and the tree; sae runs only from
-* rw_timer to sense_timer beside it, about 10 um at 0.2 fF/um
+* wire estimates at 0.2 fF/um: pchb and wen along 17 columns, 80 um, 16 fF; sae from rw_timer to
+* sense_timer beside it, 10 um, 2 fF. The latches' shared lines (son, sonb, tl, tlc and vref) cross each
+* drawn latch, whose extraction carries them along the two tiers; outside the cells they run 5 um from the
+* timer and 18 um between the tiers, 23 um, 5 fF, and vref 70 um more to the tree, 18 fF.
 cwire_pchb pchb vss 16f
 cwire_sae sae vss 2f
-cwire_son son vss 16f
-cwire_sonb sonb vss 16f
-cwire_tl tl vss 16f
-cwire_tlc tlc vss 16f
+cwire_son son vss 5f
+cwire_sonb sonb vss 5f
+cwire_tl tl vss 5f
+cwire_tlc tlc vss 5f
 cwire_wen wen vss 16f
-cwire_vref vref vss 30f
+cwire_vref vref vss 18f
 * the gated rail along the decoder (18 rows of 3.5 um) and the column periphery (17 x 4.5 um), metal 2 at
 * 0.2 fF/um, counted once; hold to the header, the 54 driver clamps and the 18 clamps at the latches
 cwire_vddp vddp vss 30f

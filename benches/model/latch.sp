@@ -32,15 +32,16 @@ xstring en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 + t28 t29 t30 t31 ref_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + b0 b1 b2 b3 b4 vref vdd 0 ref_tree
-* the rest of the macro's 17 latch inputs on vref (22 fF each, as benches/sense_core.sp has them) and its wire
+* the rest of the macro's 17 latch inputs on vref (22 fF each, the drawn latch's vn and inn wiring with its
+* sample and compensation capacitors and the switches' junctions) and the line outside the cells, 18 fF
 cin_other vref 0 198f
-cwire_vref vref 0 30f
+cwire_vref vref 0 18f
 
 * sae from the timer, as in a read: rd high, the dummy wordline rising at 3 ns through a kit buffer, so that
 * sae has the edge of the timer's driver (W 6 / 2), into sense_timer beside it (10 um of line, 2 fF). The
 * timer's lines carry the macro's load: these eight latches, the other nine latches' switches, tails, resets
-* and compensation capacitors (son 9 x 2.6 fF, sonb 9 x 3.0 fF, tl 9 x 7.5 fF, tlc 9 x 5.5 fF), and each line
-* along the 17 latches (16 fF).
+* and compensation capacitors with the lines' stretch in each drawn latch (son 9 x (2.6 + 2.9) fF, sonb
+* 9 x (3.0 + 2.3) fF, tl 9 x (7.5 + 5.82) fF, tlc 9 x (5.5 + 3.11) fF), and each line outside the cells (5 fF).
 vrd_i rd_i 0 0
 rrd_i rd_i rd_r 1k
 xinv_rd rd_r 0 0 vdd vdd rd sky130_fd_sc_hd__inv_2
@@ -51,14 +52,14 @@ cwire_dummy wl_dummy 0 16f
 xtimer 0 rd 0 wl_dummy pchb wlen_r wlen_w sae wen vdd 0 rw_timer
 cwire_sae sae 0 2f
 xsense_timer sae son sonb tl tlc vdd 0 sense_timer
-cother_son son 0 23.4f
-cother_sonb sonb 0 27f
-cother_tl tl 0 67.5f
-cother_tlc tlc 0 49.5f
-cwire_son son 0 16f
-cwire_sonb sonb 0 16f
-cwire_tl tl 0 16f
-cwire_tlc tlc 0 16f
+cother_son son 0 49.5f
+cother_sonb sonb 0 47.7f
+cother_tl tl 0 119.9f
+cother_tlc tlc 0 77.5f
+cwire_son son 0 5f
+cwire_sonb sonb 0 5f
+cwire_tl tl 0 5f
+cwire_tlc tlc 0 5f
 
 * Eight latches, each its own mismatch draw. Each input is a read bitline held at its level: a source through
 * 20 k (a read stack's order of resistance) onto 35 fF (16 cells and the column's wire); each output drives the

@@ -43,15 +43,16 @@ xreplica drep wen pchb son sonb tl tlc vref qr wwl_rep rwl_rep rwlb_rep vddp vdd
 xstring lad_en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ref_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 c0 c1 c2 c3 c4 vref vdd 0 ref_tree
 
-* Wires, once each as in yarrow_core: pchb, son, sonb, tl, tlc and wen cross 17 columns of 4.5 um plus 5 um to
-* the timers, about 80 um of metal 1 at 0.2 fF/um, 16 fF; sae runs 10 um from rw_timer to sense_timer, 2 fF;
-* vref runs 80 um along the 17 latches and about 70 um to the tree, 150 um at 0.2 fF/um, 30 fF
+* Wires, once each as in yarrow_core, at 0.2 fF/um: pchb and wen along 17 columns, 80 um, 16 fF; sae from
+* rw_timer to sense_timer, 10 um, 2 fF; the latches' shared lines outside the drawn cells (from the timer and
+* between the two tiers), 23 um, 5 fF, and vref 70 um more to the tree, 18 fF. Along the latches they are in
+* the drawn latches' extraction, and in the column group's copies of it (margin_columns.sp).
 cwire_pchb pchb 0 16f
 cwire_sae sae 0 2f
-cwire_son son 0 16f
-cwire_sonb sonb 0 16f
-cwire_tl tl 0 16f
-cwire_tlc tlc 0 16f
+cwire_son son 0 5f
+cwire_sonb sonb 0 5f
+cwire_tl tl 0 5f
+cwire_tlc tlc 0 5f
 cwire_wen wen 0 16f
-cwire_vref vref 0 30f
+cwire_vref vref 0 18f
 
