@@ -17,13 +17,18 @@ Output stage drives 17 precharge gates and 25 fF of wire.} 780 1285 0 0 0.15 0.1
 T {t_s: a replica read stack (two W0.5/L2 NMOS,
 as in the cell) discharges sdel from VDD when wl_dummy rises,
 so t_s slows with the NMOS as the read current does.
-sdel is precharged while wl_dummy is low.} 140 1790 0 0 0.15 0.15 {}
+sdel is precharged while wl_dummy is low, from kp. MPKA (gate sae) and MPKB
+(gate acc), W 1 each, feed kp: once sae has risen and while acc is high neither
+conducts, so sdel and sae hold after the read wordline and the dummy wordline
+have closed at sae; acc's fall lets sdel recharge and ends sae.
+With acc held low (a bench driving wl_dummy alone) MPKB keeps kp at VDD.} 140 1620 0 0 0.15 0.15 {}
 T {keeper: an always-on long PMOS (W 0.42 L 2) against
 the replica stack. A strong PMOS slows the discharge of sdel
 and lengthens t_s where the bitline's slew is smallest (fs),
 a weak one shortens it where the slew is largest (sf):
 the swing's spread between fs_cold and sf_cold falls
-from 1.52 to 1.43. It draws current only while wl_dummy is high.} 460 1790 0 0 0.15 0.15 {}
+from 1.52 to 1.43. It draws current only while wl_dummy is high.
+It takes kp too, so it stops once sae has risen.} 140 2290 0 0 0.15 0.15 {}
 T {t_s setting: MOS load on sdel, W 1.25 x L 1.
 Wider W = longer t_s = more RBL swing.
 With the keeper and the faster sae path: swing at the sense instant
@@ -34,6 +39,12 @@ Retune this one device after any change to the dummy row.} 700 2170 0 0 0.15 0.1
 T {detector: PMOS W 2 over NMOS W 1 raises the trip point, and the sae gate (W 2) and driver (W 6 / 2, for
 17 latches and 16 fF) are sized up, so that less of the sense delay is gate delay, which grows with a slow
 PMOS while the read current grows with a fast NMOS (sf_cold against fs_cold)} 960 1780 0 0 0.15 0.15 {}
+T {wlen_r = NOR(wlen_r_b, sae): the read wordline enable ends a few gates
+after sae, so the read bitlines stop near their sensed level instead of
+discharging to 0 V, and the stored 1 of a read cell is never left at a
+0 V read port while its wordline falls (the read port's coupling drove it
+to 2.2 V). The latches have sampled at sae, and sae holds until acc falls.
+MPWLR and MPWLRS in series, W 4 each: the rising edge of the W 2 inverter.} 1990 -330 0 0 0.15 0.15 {}
 N 40 0 100 0 {}
 N 100 0 180 0 {}
 N 100 0 100 -260 {}
@@ -119,13 +130,14 @@ N 1360 0 1400 0 {}
 N 1400 0 1560 0 {}
 N 1470 -150 1520 -150 {}
 N 1940 -60 1970 -60 {}
-N 1940 -90 1940 -120 {}
+N 1940 -90 1940 -150 {}
 N 1940 60 1970 60 {}
 N 1940 90 1940 120 {}
 N 1900 -60 1900 60 {}
 N 1940 -30 1940 30 {}
 N 1780 0 1900 0 {}
-N 1940 0 2040 0 {}
+N 1940 0 2140 0 {}
+N 2140 0 2180 0 {}
 N 1620 460 1650 460 {}
 N 1620 430 1620 400 {}
 N 1780 460 1810 460 {}
@@ -322,12 +334,29 @@ N 1540 1940 1540 2060 {}
 N 1580 1970 1580 2030 {}
 N 1400 2000 1540 2000 {}
 N 1580 2000 1640 2000 {}
+N 1940 -210 1940 -240 {}
+N 1940 -180 1970 -180 {}
+N 1880 -180 1900 -180 {}
+N 2140 30 2140 0 {}
+N 2140 90 2140 120 {}
+N 2140 60 2170 60 {}
+N 2080 60 2100 60 {}
+N 320 1880 380 1880 {}
+N 380 1880 580 1880 {}
+N 380 1850 380 1880 {}
+N 580 1850 580 1880 {}
+N 380 1790 380 1760 {}
+N 580 1790 580 1760 {}
+N 380 1820 410 1820 {}
+N 580 1820 610 1820 {}
+N 310 1820 340 1820 {}
+N 510 1820 540 1820 {}
 C {ipin.sym} 40 0 0 0 {name=p1 lab=acc}
 C {ipin.sym} 1470 -150 0 0 {name=p2 lab=rd}
 C {ipin.sym} 1470 370 0 0 {name=p3 lab=wr}
 C {ipin.sym} 40 1000 0 0 {name=p4 lab=wl_dummy}
 C {opin.sym} 1000 1480 0 0 {name=p5 lab=pchb}
-C {opin.sym} 2040 0 0 0 {name=p6 lab=wlen_r}
+C {opin.sym} 2180 0 0 0 {name=p6 lab=wlen_r}
 C {opin.sym} 2040 520 0 0 {name=p7 lab=wlen_w}
 C {opin.sym} 1640 2000 0 0 {name=p8 lab=sae}
 C {opin.sym} 1600 1000 0 0 {name=p9 lab=wen}
@@ -405,7 +434,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MNWLRB W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -60 0 0 {name=MPWLR W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -60 0 0 {name=MPWLR W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -620,7 +649,6 @@ C {lab_pin.sym} 1700 260 0 1 {name=l40 lab=vss}
 C {lab_wire.sym} 1700 140 0 0 {name=l41 lab=wlrmid}
 C {lab_wire.sym} 1500 0 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 1970 -60 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1940 -120 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 1970 60 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1940 120 0 1 {name=l46 lab=vss}
 C {lab_wire.sym} 1880 0 0 0 {name=l47 lab=wlen_r_b}
@@ -690,14 +718,12 @@ C {lab_pin.sym} 950 1540 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l111 lab=vss}
 C {lab_wire.sym} 860 1480 0 0 {name=l112 lab=pchb_b}
 C {lab_pin.sym} 350 1940 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 320 1880 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 350 2060 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 350 2180 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 320 2240 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 280 2180 0 0 {name=l118 lab=vdd}
 C {lab_wire.sym} 320 2120 0 0 {name=l119 lab=s1}
 C {lab_pin.sym} 610 1940 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} 580 1880 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 540 1940 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 860 2140 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1090 1940 0 1 {name=l124 lab=vdd}
@@ -720,3 +746,33 @@ C {lab_pin.sym} 1580 1880 0 1 {name=l140 lab=vdd}
 C {lab_pin.sym} 1610 2060 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1580 2120 0 1 {name=l142 lab=vss}
 C {lab_wire.sym} 1500 2000 0 0 {name=l143 lab=sae_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -180 0 0 {name=MPWLRS W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 60 0 0 {name=MNWLRS W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1820 0 0 {name=MPKA W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1820 0 0 {name=MPKB W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 -240 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 1970 -180 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1880 -180 0 0 {name=l152 lab=sae}
+C {lab_pin.sym} 2140 120 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 2170 60 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 2080 60 0 0 {name=l155 lab=sae}
+C {lab_pin.sym} 380 1760 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 580 1760 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 410 1820 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 610 1820 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 310 1820 0 0 {name=l160 lab=sae}
+C {lab_pin.sym} 510 1820 0 0 {name=l161 lab=acc}
+C {lab_wire.sym} 470 1880 0 0 {name=l162 lab=kp}
+C {lab_wire.sym} 1940 -120 0 0 {name=l163 lab=wlrs}

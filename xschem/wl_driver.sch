@@ -8,14 +8,21 @@ T {Wordline driver, one row, with its sleep clamps} 0 -520 0 0 0.5 0.5 {}
 T {nr = NAND(sel, wlen_r), already the foot logically. 1 um each: it drives two inverters' gates.
 Every pull-up source on vddp, every well on vdd, so a gated PMOS sees reverse body bias in sleep.} 300 -330 0 0 0.15 0.15 {}
 T {rwl: 16 read gates (W0.5/L2, about 8 fF each) + 50 fF wire = about 190 fF;
-6 um PMOS on vddp: 0.53 ns rise (10-90 %) at ss_cold, plus 1 to 2 % for the header} 880 -250 0 0 0.15 0.15 {}
+6 um PMOS on vddp: 0.53 ns rise (10-90 %) at ss_cold, plus 1 to 2 % for the header.
+MNRWL W 0.42 L 2, a slow fall: 4 to 6 ns (10-90 %) at tt. Each cell's x keeper (MR3)
+then turns on slowly, and the read device's channel under a stored 1 empties slowly.
+A W 3 pull-down took rwl down in 0.2 ns: the channel's charge lifted a stored 1 to
+2.19 V at tt and the read bitline's last charge drove it to -0.2 V.} 880 -330 0 0 0.15 0.15 {}
 T {rwl clamp 1 um on hold: holds rwl low in sleep
 and while vddp comes back; VDS 0 when on} 1100 130 0 0 0.15 0.15 {}
 T {r: second path to the foot keeps its large gate off rwl (2 um / 1 um).
 r clamp 1 um on hold: the foot off and MPFOOT on in sleep} 700 470 0 0 0.15 0.15 {}
 T {Foot rwlb: sinks 16 read currents (16 x 9 uA at ss_cold) with <= 20 mV, so <= 140 Ohm.
 NMOS 16 um in 4 fingers: 9 mV at ss_cold with 16 ones; no device in series with it.
-MPFOOT 2 um, source on vdd: restores the line, and is the keeper that holds rwlb high in sleep.} 1380 390 0 0 0.15 0.15 {}
+MPFOOT W 0.42 L 0.3, source on vdd: restores the foot in 2 to 6 ns (10-90 %) at tt,
+slowly even with one cell on the line (the replica's row, a word with one 1).
+At W 2 it raised the replica's foot in 0.15 ns and its stored 1 to 2.37 V.
+It is the keeper that holds rwlb high in sleep.} 1500 390 0 0 0.15 0.15 {}
 T {nw = NAND(sel, wlen_w), 1 um each, pull-ups on vddp} 600 980 0 0 0.15 0.15 {}
 T {wwl: 32 access gates + 25 fF wire, about 45 fF; 4 um PMOS on vddp: 0.34 ns rise at ss_cold.
 wwl clamp 1 um on hold: no write wordline while the write bitlines are unpowered} 880 830 0 0 0.15 0.15 {}
@@ -151,7 +158,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 950 -60 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 920 -120 0 1 {name=l9 lab=vddp}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNRWL W=3 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNRWL W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -183,7 +190,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 390 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1140 450 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 1100 390 0 0 {name=l21 lab=hold}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 270 0 0 {name=MPFOOT W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 270 0 0 {name=MPFOOT W=0.42 L=0.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
