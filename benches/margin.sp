@@ -118,13 +118,14 @@ xgate_p r9 gate_p xcolumn0.rbl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.
 * time steps stay as they are (notes/macro_bench_time.md, notes/ci_schedule.md)
 .options klu bypass=1
 * the read row's stored nodes (column 0, the group of columns 1 to 14, column 15): yarrow.margin fails the
-* bench if any read leaves a cell on the other side of VDD/2, and prints the lowest 1 and highest 0 a read leaves
-.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q)
+* bench if any read leaves a cell on the other side of VDD/2 or a stored 1 above 1.95 V, and prints the lowest
+* and highest 1 and the highest 0 a read leaves; and the replica's read bitline, for the lowest bitline level
+.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl)
 
 .control
 set num_threads=1
 tran 5n 4.86u
-wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q)
+wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl)
 rusage all
 .endc
 .end

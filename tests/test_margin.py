@@ -46,10 +46,17 @@ def search(offset, shift):
     return found
 
 
-def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3):
+OVERSHOOT = {"cell0": 0.06, "cells1to14": 0.05, "cell15": 0.09}
+
+
+def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3,
+              overshoot=None, rbl_floor=0.30, replica_floor=0.25):
     """Replica reads (row low), then the reads of the two words, one a cycle from cycle 1 with the given RBL at
     the sense instant, then the offset reads, one a cycle. RBL falls at 0.1 V/ns in a read of 1, so the level
-    at the sense instant is the given one."""
+    at the sense instant is the given one, until it stops at rbl_floor (the wordline has closed); the replica's
+    RBL falls the same way in its reads and stops at replica_floor. Each read lifts a stored 1 by its cell's
+    overshoot 1 to 3 ns after the wordline has fallen, as the read port's last edges do."""
+    overshoot = OVERSHOOT if overshoot is None else overshoot
     trials = search(offset, -16e-3) if trials is None else trials
     cycles = 1 + replica_reads + len(levels) + len(trials) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -57,12 +64,15 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     waves["vdd"][:] = SUPPLY
     waves["vref"][:] = vref
     waves["rbl"][:] = SUPPLY
+    waves["rbl_rep"][:] = SUPPLY
     waves["gate_p"][:] = SUPPLY
     decision = np.zeros(time.size)
     for number in range(replica_reads):
         start = (1 + number) * PERIOD
         waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
         kick(time, waves, start)
+        inside = (time > start + 2e-9) & (time < start + 60e-9)
+        waves["rbl_rep"][inside] = np.maximum(SUPPLY - 0.1e9 * (time[inside] - start - 2e-9), replica_floor)
     first = 1 + replica_reads
     for number, level in enumerate(levels):
         start = (first + number) * PERIOD
@@ -85,6 +95,7 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
         kick(time, waves, start)
         decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if one else 0
     waves["q"] = decision
+    waves["rbl"] = np.maximum(waves["rbl"], rbl_floor)
     # the read row's cells: column 0 holds its bit of each word, columns 1 to 14 the same, column 15 a 1 in
     # both; each word is written 20 ns before its cycle; every read dips a stored 1 and lifts a stored 0
     word_two = (first - len(levels) + 1) * PERIOD - 20e-9
@@ -93,6 +104,9 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     for name, dip in (("cell0", 0.30), ("cells1to14", 0.25), ("cell15", 0.20)):
         reading = (waves["rwl"] > SUPPLY / 2) & (time % PERIOD > 3e-9) & (time % PERIOD < 5e-9)
         waves[name][reading] += np.where(waves[name][reading] > SUPPLY / 2, -dip, dip / 2)
+        after = (time % PERIOD > 51e-9) & (time % PERIOD < 53e-9) & (time >= (first - len(levels)) * PERIOD) \
+            & (waves[name] > SUPPLY / 2)
+        waves[name][after] += overshoot[name]
     return time, waves
 
 
@@ -117,6 +131,32 @@ def test_read_disturb_known_levels():
     assert figures["row_reads"] == 2 + margin.OFFSET_READS
     assert figures["stored_one_min_mv"] == pytest.approx((SUPPLY - 0.30) * 1e3, abs=0.5)
     assert figures["stored_zero_max_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_stored_one_max_and_bitline_known_levels():
+    print("margin: reads lift a stored 1 by 60, 50 and 90 mV after the wordline; RBL stops at 300, the replica's at 250 mV")
+    figures = margin.measure(*waveforms())
+    assert figures["stored_one_max_mv"] == pytest.approx((SUPPLY + 0.09) * 1e3, abs=0.5)
+    assert figures["bitline_min_mv"] == pytest.approx(250, abs=0.5)
+
+
+@pytest.mark.parametrize("highest", ["cell0", "cells1to14"])
+def test_stored_one_max_worst_cell_either_way(highest):
+    lifts = dict(OVERSHOOT, **{highest: 0.13})
+    print(f"margin: {highest} lifted 130 mV, the others at most 90 mV")
+    assert margin.measure(*waveforms(overshoot=lifts))["stored_one_max_mv"] == pytest.approx(1930, abs=0.5)
+
+
+@pytest.mark.parametrize("rbl_floor, replica_floor, lowest", [(-0.04, 0.25, -40), (0.30, 0.12, 120)])
+def test_bitline_min_either_bitline(rbl_floor, replica_floor, lowest):
+    figures = margin.measure(*waveforms(rbl_floor=rbl_floor, replica_floor=replica_floor))
+    assert figures["bitline_min_mv"] == pytest.approx(lowest, abs=0.5)
+
+
+def test_stored_one_past_the_models_range_fails():
+    print("margin: a read lifts the cells of columns 1 to 14 to 1.96 V")
+    with pytest.raises(MeasurementError, match="past the 1.95 V"):
+        margin.measure(*waveforms(overshoot=dict(OVERSHOOT, cells1to14=0.16)))
 
 
 @pytest.mark.parametrize("deeper", ["cell0", "cell15"])

@@ -9,9 +9,14 @@ from yarrow.access import crossings
 from yarrow.wrdata import MeasurementError, load
 
 # the columns of margin.dat, each after its own time column
-SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15")
+SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep")
 # the stored nodes of the read row's cells: column 0's, the group of columns 1 to 14, column 15's
 CELLS = ("cell0", "cells1to14", "cell15")
+# the read bitlines whose lowest level is printed: column 0's and the replica's
+BITLINES = ("rbl", "rbl_rep")
+# the range of the kit's 1.8 V device models (SkyWater PDK documentation, device details, "1.8V NMOS FET"):
+# a read that drives a stored node past it fails the run
+STORED_MAX = 1.95
 # a cell's state is compared this long before the read wordline rises and this long after it falls
 BEFORE_READ = 1e-9
 AFTER_READ = 20e-9
@@ -114,14 +119,16 @@ def latch_offset(trials, band):
 
 
 def read_disturb(time, waves):
-    """(reads, lowest stored 1, highest stored 0) over every read of the row: each cell's stored node just before
-    the read wordline rises and after it has fallen must lie on the same side of VDD/2; a flip raises."""
+    """(reads, lowest stored 1, highest stored 0, highest stored 1) over every read of the row: each cell's stored
+    node just before the read wordline rises and after it has fallen must lie on the same side of VDD/2; a flip
+    raises. The highest stored 1 is the highest level a read leaves on a cell holding 1, from just before the
+    wordline rises until AFTER_READ after it falls, so the read foot's and the wordline's last edges are in it."""
     half = half_supply(waves)
     rises = crossings(time, waves["rwl"], half, rising=True)
     falls = crossings(time, waves["rwl"], half, rising=False)
     if rises.size == 0:
         raise MeasurementError("the read row's wordline never rises")
-    lowest_one, highest_zero, flips = [], [], []
+    lowest_one, highest_zero, highest_one, flips = [], [], [], []
     for rise in rises:
         later = falls[falls > rise]
         if later.size == 0 or later[0] + AFTER_READ > time[-1]:
@@ -135,13 +142,22 @@ def read_disturb(time, waves):
                 flips.append(f"{name} from {before:.3f} V to {after:.3f} V in the read at {rise * 1e9:.1f} ns")
             if before > half:
                 lowest_one.append(float(waves[name][inside].min()))
+                highest_one.append(float(waves[name][inside].max()))
             else:
                 highest_zero.append(float(waves[name][inside].max()))
     if flips:
         raise MeasurementError("a read flipped the cell it read: " + "; ".join(flips))
     if not lowest_one or not highest_zero:
         raise MeasurementError("the reads saw no stored " + ("1" if not lowest_one else "0"))
-    return rises.size, min(lowest_one), max(highest_zero)
+    if max(highest_one) > STORED_MAX:
+        raise MeasurementError(f"a read drove a stored 1 to {max(highest_one):.3f} V, past the {STORED_MAX} V "
+                               "to which the kit's 1.8 V device models hold")
+    return rises.size, min(lowest_one), max(highest_zero), max(highest_one)
+
+
+def bitline_low(waves):
+    """The lowest level of the read bitlines over the run."""
+    return min(float(waves[name].min()) for name in BITLINES)
 
 
 def measure(time, waves):
@@ -150,10 +166,11 @@ def measure(time, waves):
     offset, resolution = latch_offset(gated, band=float(np.median(waves["vdd"])) / OFFSET_STEPS)
     # the threshold lies anywhere between the two inputs that bound it: the margin takes the end farther from 0
     worst_offset = abs(offset) + resolution / 2
-    reads, stored_one, stored_zero = read_disturb(time, waves)
+    reads, stored_one, stored_zero, stored_one_max = read_disturb(time, waves)
     return {"margin_mv": (side - worst_offset) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
             "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3,
-            "row_reads": reads, "stored_one_min_mv": stored_one * 1e3, "stored_zero_max_mv": stored_zero * 1e3}
+            "row_reads": reads, "stored_one_min_mv": stored_one * 1e3, "stored_zero_max_mv": stored_zero * 1e3,
+            "stored_one_max_mv": stored_one_max * 1e3, "bitline_min_mv": bitline_low(waves) * 1e3}
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ MARGIN = BUILD / "signoff" / "yarrow" / "spec" / "margin"
 STANDBY = BUILD / "standby-temp" / "spec" / "standby"
 
 # the margin bench's columns after their time columns (yarrow.margin.SIGNALS)
-SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15")
+SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep")
 # reads of the row: 0xFFFF at 100 ns, 0x8000 at 300 ns; the wordline rises 2 ns into the cycle, sae 7 ns
 READS = (100e-9, 300e-9)
 SENSE = 7e-9
@@ -49,6 +49,7 @@ def margin_table(supply, v_lo, v_hi, vref):
     waves["vref"][:] = vref
     waves["gate_p"][:] = supply
     waves["rbl"][:] = supply
+    waves["rbl_rep"][:] = supply
     for start, level in zip(READS, (v_lo, v_hi)):
         waves["rwl"] += supply * (ramp(time, start + 2e-9) - ramp(time, start + 50e-9))
         waves["sae"] += supply * (ramp(time, start + SENSE) - ramp(time, start + 50e-9))
