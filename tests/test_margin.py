@@ -50,12 +50,14 @@ OVERSHOOT = {"cell0": 0.06, "cells1to14": 0.05, "cell15": 0.09}
 
 
 def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3,
-              overshoot=None, rbl_floor=0.30, replica_floor=0.25):
+              overshoot=None, rbl_floor=0.30, replica_floor=0.25, replica_lift=(0.08, 0.08)):
     """Replica reads (row low), then the reads of the two words, one a cycle from cycle 1 with the given RBL at
     the sense instant, then the offset reads, one a cycle. RBL falls at 0.1 V/ns in a read of 1, so the level
     at the sense instant is the given one, until it stops at rbl_floor (the wordline has closed); the replica's
     RBL falls the same way in its reads and stops at replica_floor. Each read lifts a stored 1 by its cell's
-    overshoot 1 to 3 ns after the wordline has fallen, as the read port's last edges do."""
+    overshoot 1 to 3 ns after the wordline has fallen, as the read port's last edges do. The replica's read cell
+    holds 1 in the first half of the replica reads and 0 after (calibration writes 1, then 0); each read dips its
+    1 by 350 mV and then lifts it by replica_lift (the first read's, then the others'), and lifts its 0 by 100 mV."""
     overshoot = OVERSHOOT if overshoot is None else overshoot
     trials = search(offset, -16e-3) if trials is None else trials
     cycles = 1 + replica_reads + len(levels) + len(trials) + 2
@@ -67,8 +69,17 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     waves["rbl_rep"][:] = SUPPLY
     waves["gate_p"][:] = SUPPLY
     decision = np.zeros(time.size)
+    ones = (replica_reads + 1) // 2
+    waves["replica"] = np.where(time < (1 + ones) * PERIOD - 20e-9, SUPPLY, 0.0)
     for number in range(replica_reads):
         start = (1 + number) * PERIOD
+        waves["rwl_rep"] += pulse(time, start + 2e-9, start + 50e-9)
+        cycle = (time > start) & (time < start + PERIOD - 20e-9)
+        if number < ones:
+            waves["replica"][cycle & (time > start + 3e-9) & (time < start + 5e-9)] -= 0.35
+            waves["replica"][cycle & (time > start + 51e-9) & (time < start + 53e-9)] += replica_lift[min(number, 1)]
+        else:
+            waves["replica"][cycle & (time > start + 3e-9) & (time < start + 5e-9)] += 0.10
         waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
         kick(time, waves, start)
         inside = (time > start + 2e-9) & (time < start + 60e-9)
@@ -157,6 +168,44 @@ def test_stored_one_past_the_models_range_fails():
     print("margin: a read lifts the cells of columns 1 to 14 to 1.96 V")
     with pytest.raises(MeasurementError, match="past the 1.95 V"):
         margin.measure(*waveforms(overshoot=dict(OVERSHOOT, cells1to14=0.16)))
+
+
+def test_replica_cell_known_levels():
+    print("margin: the replica's 1 dips 350 mV and rises 80 mV over VDD after its reads, its 0 rises 100 mV")
+    figures = margin.measure(*waveforms())
+    assert figures["replica_reads"] == 3
+    assert figures["replica_one_min_mv"] == pytest.approx((SUPPLY - 0.35) * 1e3, abs=0.5)
+    assert figures["replica_zero_max_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["replica_one_max_mv"] == pytest.approx((SUPPLY + 0.08) * 1e3, abs=0.5)
+    # the array's figures do not take the replica's
+    assert figures["stored_one_max_mv"] == pytest.approx((SUPPLY + 0.09) * 1e3, abs=0.5)
+
+
+@pytest.mark.parametrize("lifts", [(0.12, 0.04), (0.04, 0.12)])
+def test_replica_highest_one_from_either_read(lifts):
+    figures = margin.measure(*waveforms(replica_reads=4, replica_lift=lifts))
+    assert figures["replica_one_max_mv"] == pytest.approx((SUPPLY + 0.12) * 1e3, abs=0.5)
+
+
+def test_replica_read_that_flips_its_cell_fails():
+    time, waves = waveforms()
+    first_read = margin.crossings(time, waves["rwl_rep"], SUPPLY / 2, rising=True)[0]
+    waves["replica"][time > first_read + 4e-9] = 0.0
+    print("margin: the replica's cell flips to 0 V during its first read")
+    with pytest.raises(MeasurementError, match="flipped the cell it read: replica"):
+        margin.measure(time, waves)
+
+
+def test_replica_past_the_models_range_fails():
+    with pytest.raises(MeasurementError, match="of the replica row drove a stored 1 to 1.960 V"):
+        margin.measure(*waveforms(replica_lift=(0.16, 0.08)))
+
+
+def test_replica_never_read_fails():
+    time, waves = waveforms()
+    waves["rwl_rep"][:] = 0.0
+    with pytest.raises(MeasurementError, match="the replica row's wordline never rises"):
+        margin.measure(time, waves)
 
 
 @pytest.mark.parametrize("deeper", ["cell0", "cell15"])

@@ -9,9 +9,12 @@ from yarrow.access import crossings
 from yarrow.wrdata import MeasurementError, load
 
 # the columns of margin.dat, each after its own time column
-SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep")
+SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep",
+           "rwl_rep", "replica")
 # the stored nodes of the read row's cells: column 0's, the group of columns 1 to 14, column 15's
 CELLS = ("cell0", "cells1to14", "cell15")
+# the replica's read cell, which calibration reads under the replica row's wordline and read foot
+REPLICA_CELLS = ("replica",)
 # the read bitlines whose lowest level is printed: column 0's and the replica's
 BITLINES = ("rbl", "rbl_rep")
 # the range of the kit's 1.8 V device models (SkyWater PDK documentation, device details, "1.8V NMOS FET"):
@@ -118,16 +121,16 @@ def latch_offset(trials, band):
     return (highest_one + lowest_zero) / 2, abs(lowest_zero - highest_one)
 
 
-def read_disturb(time, waves):
-    """(reads, lowest stored 1, highest stored 0, highest stored 1) over every read of the row: each cell's stored
-    node just before the read wordline rises and after it has fallen must lie on the same side of VDD/2; a flip
-    raises. The highest stored 1 is the highest level a read leaves on a cell holding 1, from just before the
+def read_disturb(time, waves, wordline="rwl", cells=CELLS, row="the read row"):
+    """(reads, lowest stored 1, highest stored 0, highest stored 1) over every read under the wordline: each cell's
+    stored node just before the read wordline rises and after it has fallen must lie on the same side of VDD/2; a
+    flip raises. The highest stored 1 is the highest level a read leaves on a cell holding 1, from just before the
     wordline rises until AFTER_READ after it falls, so the read foot's and the wordline's last edges are in it."""
     half = half_supply(waves)
-    rises = crossings(time, waves["rwl"], half, rising=True)
-    falls = crossings(time, waves["rwl"], half, rising=False)
+    rises = crossings(time, waves[wordline], half, rising=True)
+    falls = crossings(time, waves[wordline], half, rising=False)
     if rises.size == 0:
-        raise MeasurementError("the read row's wordline never rises")
+        raise MeasurementError(f"{row}'s wordline never rises")
     lowest_one, highest_zero, highest_one, flips = [], [], [], []
     for rise in rises:
         later = falls[falls > rise]
@@ -135,7 +138,7 @@ def read_disturb(time, waves):
             raise MeasurementError(f"the read at {rise * 1e9:.1f} ns does not end within the run")
         start, end = rise - BEFORE_READ, later[0] + AFTER_READ
         inside = (time >= start) & (time <= end)
-        for name in CELLS:
+        for name in cells:
             before = np.interp(start, time, waves[name])
             after = np.interp(end, time, waves[name])
             if (before > half) != (after > half):
@@ -148,9 +151,9 @@ def read_disturb(time, waves):
     if flips:
         raise MeasurementError("a read flipped the cell it read: " + "; ".join(flips))
     if not lowest_one or not highest_zero:
-        raise MeasurementError("the reads saw no stored " + ("1" if not lowest_one else "0"))
+        raise MeasurementError(f"the reads of {row} saw no stored " + ("1" if not lowest_one else "0"))
     if max(highest_one) > STORED_MAX:
-        raise MeasurementError(f"a read drove a stored 1 to {max(highest_one):.3f} V, past the {STORED_MAX} V "
+        raise MeasurementError(f"a read of {row} drove a stored 1 to {max(highest_one):.3f} V, past the {STORED_MAX} V "
                                "to which the kit's 1.8 V device models hold")
     return rises.size, min(lowest_one), max(highest_zero), max(highest_one)
 
@@ -167,10 +170,14 @@ def measure(time, waves):
     # the threshold lies anywhere between the two inputs that bound it: the margin takes the end farther from 0
     worst_offset = abs(offset) + resolution / 2
     reads, stored_one, stored_zero, stored_one_max = read_disturb(time, waves)
+    replica_reads, replica_one, replica_zero, replica_one_max = read_disturb(time, waves, "rwl_rep", REPLICA_CELLS,
+                                                                            "the replica row")
     return {"margin_mv": (side - worst_offset) * 1e3, "latch_offset_mv": offset * 1e3, "v_lo_mv": v_lo * 1e3,
             "v_hi_mv": v_hi * 1e3, "vref_mv": vref * 1e3, "offset_resolution_mv": resolution * 1e3,
             "row_reads": reads, "stored_one_min_mv": stored_one * 1e3, "stored_zero_max_mv": stored_zero * 1e3,
-            "stored_one_max_mv": stored_one_max * 1e3, "bitline_min_mv": bitline_low(waves) * 1e3}
+            "stored_one_max_mv": stored_one_max * 1e3, "bitline_min_mv": bitline_low(waves) * 1e3,
+            "replica_reads": replica_reads, "replica_one_min_mv": replica_one * 1e3,
+            "replica_zero_max_mv": replica_zero * 1e3, "replica_one_max_mv": replica_one_max * 1e3}
 
 
 def main(argv=None):
