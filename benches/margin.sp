@@ -121,13 +121,14 @@ xgate_p r9 gate_p xcolumn0.rbl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.
 * bench if any read leaves a cell on the other side of VDD/2 or a stored 1 above 1.95 V, and prints the lowest
 * and highest 1 and the highest 0 a read leaves; the same for the replica's read cell (cell 0), which
 * calibration reads about a dozen times under the replica row's wordline and foot; and the replica's read
-* bitline, for the lowest bitline level
-.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q)
+* bitline, for the lowest bitline level; and the clock, whose falling edge after an offset read's sense instant
+* is where the sequencer samples q0 and where yarrow.margin reads the decision
+.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q) v(clk)
 
 .control
 set num_threads=1
 tran 5n 4.86u
-wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q)
+wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q) v(clk)
 rusage all
 .endc
 .end

@@ -50,14 +50,16 @@ OVERSHOOT = {"cell0": 0.06, "cells1to14": 0.05, "cell15": 0.09}
 
 
 def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3,
-              overshoot=None, rbl_floor=0.30, replica_floor=0.25, replica_lift=(0.08, 0.08)):
+              overshoot=None, rbl_floor=0.30, replica_floor=0.25, replica_lift=(0.08, 0.08), late=None):
     """Replica reads (row low), then the reads of the two words, one a cycle from cycle 1 with the given RBL at
     the sense instant, then the offset reads, one a cycle. RBL falls at 0.1 V/ns in a read of 1, so the level
     at the sense instant is the given one, until it stops at rbl_floor (the wordline has closed); the replica's
     RBL falls the same way in its reads and stops at replica_floor. Each read lifts a stored 1 by its cell's
     overshoot 1 to 3 ns after the wordline has fallen, as the read port's last edges do. The replica's read cell
     holds 1 in the first half of the replica reads and 0 after (calibration writes 1, then 0); each read dips its
-    1 by 350 mV and then lifts it by replica_lift (the first read's, then the others'), and lifts its 0 by 100 mV."""
+    1 by 350 mV and then lifts it by replica_lift (the first read's, then the others'), and lifts its 0 by 100 mV.
+    The clock rises at each cycle's start and falls 50 ns later; the latch decides 1 ns after its sense instant,
+    or, for the offset read late = (index, delay), delay after it, holding the previous decision until then."""
     overshoot = OVERSHOOT if overshoot is None else overshoot
     trials = search(offset, -16e-3) if trials is None else trials
     cycles = 1 + replica_reads + len(levels) + len(trials) + 2
@@ -68,6 +70,7 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     waves["rbl"][:] = SUPPLY
     waves["rbl_rep"][:] = SUPPLY
     waves["gate_p"][:] = SUPPLY
+    waves["clk"] = np.where(time % PERIOD < PERIOD / 2, SUPPLY, 0.0)
     decision = np.zeros(time.size)
     ones = (replica_reads + 1) // 2
     waves["replica"] = np.where(time < (1 + ones) * PERIOD - 20e-9, SUPPLY, 0.0)
@@ -104,7 +107,8 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
         inside = (time > start + 1.5e-9) & (time < start + 60e-9)
         waves["rbl"][inside] = vref + value
         kick(time, waves, start)
-        decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if one else 0
+        delay = late[1] if late is not None and late[0] == number else 1e-9
+        decision[time > start + SENSE_DELAY + delay] = SUPPLY if one else 0
     waves["q"] = decision
     waves["rbl"] = np.maximum(waves["rbl"], rbl_floor)
     # the read row's cells: column 0 holds its bit of each word, columns 1 to 14 the same, column 15 a 1 in
@@ -293,6 +297,32 @@ def test_overlap_wider_than_one_unit_fails():
         [(0.0, 60e-3, False)] * (margin.OFFSET_READS - 4)
     with pytest.raises(MeasurementError, match="by more than 1.76 mV"):
         margin.latch_offset(trials, band=1.8 / 1024)
+
+
+@pytest.mark.parametrize("offset, index", [(20e-3, 0), (20e-3, 1), (-20e-3, 1)])
+def test_late_decision_read_where_the_sequencer_samples(offset, index):
+    # an offset read decided 36 ns after its sense instant, 7 ns before the clock falls (seen at ss_cold): 30 ns
+    # after the instant the latch still holds the previous read's decision, the other one here (a late 1 after a
+    # 0, a late 0 after a 1), which disagrees with the search
+    trials = search(offset, -16e-3)
+    print(f"margin: offset {offset * 1e3:+.0f} mV, trial {index} decided {int(trials[index][1])} 36 ns late")
+    figures = margin.measure(*waveforms(offset=offset, trials=trials, late=(index, 36e-9)))
+    assert figures["latch_offset_mv"] == pytest.approx(offset * 1e3, abs=UNIT * 1e3)
+
+
+def test_clock_stopped_fails():
+    time, waves = waveforms()
+    waves["clk"][:] = SUPPLY
+    with pytest.raises(MeasurementError, match="run ends before the decision"):
+        margin.measure(time, waves)
+
+
+def test_clock_edge_too_late_fails():
+    time, waves = waveforms()
+    first_trial = margin.crossings(time, waves["gate_n"], SUPPLY / 2, rising=True)[0]
+    waves["clk"][(time > first_trial) & (time < first_trial + 2.5 * PERIOD)] = SUPPLY
+    with pytest.raises(MeasurementError, match="no falling clock edge within 100 ns"):
+        margin.measure(time, waves)
 
 
 def test_gate_on_at_the_sense_instant_fails():

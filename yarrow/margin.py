@@ -10,7 +10,7 @@ from yarrow.wrdata import MeasurementError, load
 
 # the columns of margin.dat, each after its own time column
 SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep",
-           "rwl_rep", "replica")
+           "rwl_rep", "replica", "clk")
 # the stored nodes of the read row's cells: column 0's, the group of columns 1 to 14, column 15's
 CELLS = ("cell0", "cells1to14", "cell15")
 # the replica's read cell, which calibration reads under the replica row's wordline and read foot
@@ -29,8 +29,9 @@ WORD_BITS = (1, 0)
 OFFSET_READS = 7
 # the bench's offset source steps by VDD / OFFSET_STEPS (benches/margin.sp), the search's finest step
 OFFSET_STEPS = 1024
-# the latch's output is read this long after its sense instant (it holds until the next one)
-DECISION_DELAY = 30e-9
+# the sequencer samples the latch's output at the clock's first falling edge after the sense instant, and the
+# decision is read there too; the edge must come within a clock period
+CLOCK_PERIOD = 100e-9
 # the gate's pulse and its sense instant lie within one access
 GATE_TO_SENSE = 40e-9
 # the last sample before a sense instant must lie this close to it
@@ -67,6 +68,7 @@ def sense_reads(time, waves):
     half = half_supply(waves)
     supply = 2 * half
     gate_rises = crossings(time, waves["gate_n"], half, rising=True)
+    clock_falls = crossings(time, waves["clk"], half, rising=False)
     plain, gated, used = [], [], []
     for instant in crossings(time, waves["sae"], half, rising=True):
         if np.interp(instant, time, waves["rwl"]) < half:
@@ -80,10 +82,14 @@ def sense_reads(time, waves):
         if (np.interp(instant, time, waves["gate_n"]) > 0.1 * supply
                 or np.interp(instant, time, waves["gate_p"]) < 0.9 * supply):
             raise MeasurementError(f"the offset gate is still on at the sense instant {instant * 1e9:.1f} ns")
-        if instant + DECISION_DELAY > time[-1]:
-            raise MeasurementError(f"the run ends before the decision at {instant * 1e9:.1f} ns")
+        later = clock_falls[clock_falls > instant]
+        if later.size == 0:
+            raise MeasurementError(f"the run ends before the decision of the read at {instant * 1e9:.1f} ns")
+        if later[0] - instant > CLOCK_PERIOD:
+            raise MeasurementError(f"no falling clock edge within {CLOCK_PERIOD * 1e9:.0f} ns of the sense instant "
+                                   f"{instant * 1e9:.1f} ns")
         used.extend(rises)
-        gated.append((instant, rbl - vref, np.interp(instant + DECISION_DELAY, time, waves["q"]) > half))
+        gated.append((instant, rbl - vref, np.interp(later[0], time, waves["q"]) > half))
     if len(used) != gate_rises.size:
         raise MeasurementError(f"{gate_rises.size} gate pulses, but {len(used)} lead to a read of the row")
     return plain, gated

@@ -11,7 +11,7 @@ STANDBY = BUILD / "standby-temp" / "spec" / "standby"
 
 # the margin bench's columns after their time columns (yarrow.margin.SIGNALS)
 SIGNALS = ("vdd", "sae", "rbl", "vref", "q", "gate_n", "gate_p", "rwl", "cell0", "cells1to14", "cell15", "rbl_rep",
-           "rwl_rep", "replica")
+           "rwl_rep", "replica", "clk")
 # reads of the row: 0xFFFF at 100 ns, 0x8000 at 300 ns; the wordline rises 2 ns into the cycle, sae 7 ns
 READS = (100e-9, 300e-9)
 SENSE = 7e-9

@@ -22,3 +22,11 @@ Fix, not made here (the margin bench and yarrow/margin.py belong to the margin w
 decision at the instant the sequencer samples q0, so that the search and its measurement agree, or flag a
 decision that changes after its read. The read margin of this sample stays unmeasured until the margin bench
 runs it again.
+
+Since then yarrow.margin reads each offset decision where the sequencer samples it: the bench saves the clock
+in margin.dat, and the decision is q0 at the clock's first falling edge (VDD/2) after the sense instant; a run
+with no falling edge after an offset read, or none within a clock period of it, fails. The tests decide one
+trial 36 ns after its sense instant, 7 ns before the clock falls, as a late 1 after a 0 and a late 0 after a 1:
+reading at 30 ns fails those searches ("an input decided 1 ... lies above one decided 0"), reading at the edge
+gives the offset set in the test. The margin bench at tt without mismatch, run after the change, gave the same
+latch offset as before it (16.442 mV). The extracted-core sample that showed the fault was not run again.
