@@ -40,7 +40,7 @@ rdac_bit8 l8 r8 4k
 rdac_ladder8 r8 r9 2k
 rdac_bit9 l9 r9 4k
 coffset r9 0 2p
-xgate_enable wl_dummy sae acc offset_gate 0 0 vdd vdd gate_n sky130_fd_sc_hd__and4bb_1
+xgate_enable wl_dummy acc offset_gate 0 0 vdd vdd gate_n sky130_fd_sc_hd__and3b_1
 xgate_invert gate_n 0 0 vdd vdd gate_p sky130_fd_sc_hd__inv_1
 xgate_n r9 gate_n xcolumn0.rbl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
