@@ -277,3 +277,46 @@ Found by the logic's self-checking bench and the routed logic (``signoff sim ...
        of row 9 after row 5: ``signoff sim ... timer_order --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`` (run
        of 2026-12-25, schematics): no other row's rwl, rwlb or wwl moves more than 2.5 mV, row 9 is written and
        row 5 keeps its ones at every corner. The case of a write after a write (wr held high) was not run.
+
+Review of the drawn core and the model
+--------------------------------------
+
+By reading the netlists, benches, layout script and notes, with the drawn cells built and the waveforms of the
+margin bench. Rows H8 and H9; the other findings of this review are answered elsewhere or pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H8
+     - The margin bench's read-disturb check looked only at the array's read row, while calibration reads the
+       replica's cell 0 ten times a reset under the replica row's own wordline and read foot.
+     - Medium
+     - The margin bench saves the replica row's wordline and that cell's stored node; yarrow.margin fails a
+       sample in which a read of it flips the cell or lifts its 1 past 1.95 V, and prints replica_reads,
+       replica_one_min_mv, replica_zero_max_mv and replica_one_max_mv (tests in ``tests/test_margin.py``).
+     - ``signoff sim ... margin --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0``: ten reads of the
+       cell a sample, no flip, its 1 between 982 mV (sf_cold) and 1872 mV (ff_hot); ``--corner fs_cold,ff_hot
+       --samples 4``: no flip, at most 1873 mV. Before H9's fix the same cell's 1 reached 2369 mV at tt.
+   * - H9
+     - A read drove its stored 1 past the supply: at the end of each read the wordline fell in 0.2 ns and the
+       read foot rose in 0.2 to 0.4 ns with the bitline discharged to 0 V, and the read device's channel under
+       the 1 emptied into it: 2.27 V at tt in the read row, 2.37 V in the replica's cell, 1.69 V at ss_cold,
+       against the 1.95 V to which the kit's 1.8 V models hold; the bitline fell to -0.20 V.
+     - High
+     - rw_timer ends the read wordline enable a few gates after sae (wlen_r = NOR(wlen_r_b, sae); sdel and sae
+       hold until acc falls), so the bitline stops near its sensed level; wl_driver's wordline pull-down
+       (W 0.42 L 2) and foot pull-up (W 0.42 L 0.3) slow the read's last edges. yarrow.margin prints
+       stored_one_max_mv and bitline_min_mv and fails a sample above 1.95 V
+       (``notes/read_port_stress.md``).
+     - ``signoff sim ... margin --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0``: highest stored 1
+       1870, 1443, 1865, 1460 and 1445 mV, lowest bitline 503, 223, 560, 116 and 317 mV, margin 250.7,
+       234.5, 222.9, 287.4 and 181.9 mV; ``--corner fs_cold,ff_hot --samples 4``: at most 1866 mV, at least
+       313 mV. ``timer_order --corner tt,ss_cold,fs_cold``: R4's order kept, acc to rwl 7.16 ns at ss_cold.
+       ``active --corner tt``: 59.21 uA. Still past a rail, none a stored node: the read node x as a read
+       starts (2.40 V at tt, as before) and the read feet (0.1 V over, up to 0.17 V under).
