@@ -10,7 +10,9 @@ L 1.15: t_dec 2.5 ns at tt, 6.2 ns at ss_cold, so acc to wordline is 7.2 ns ther
 Only the rising edge matters: en = acc & acc_dly falls with acc.} 140 -230 0 0 0.15 0.15 {}
 T {enable and the wordline enables: they fall first, two gates after acc falls} 990 -240 0 0 0.15 0.15 {}
 T {wl_dummy sensed and held: the long-L middle stage (L 1) keeps wld on for a margin
-after the dummy wordline has fallen: pchb falls 0.53 to 1.1 ns after the row, wen 0.90 to 1.75 ns after wwl.} 140 820 0 0 0.15 0.15 {}
+after the dummy wordline has fallen. A read's wordlines close at sae, so its precharge waits for acc:
+pchb falls 33 to 40 ns after the row; after a write wen falls 6.6 to 11.6 ns after wwl, as the dummy
+wordline falls slowly (wl_driver's MNRWL) (timer_order at tt, ss_cold and fs_cold).} 140 820 0 0 0.15 0.15 {}
 T {wen = wr & (en | wld): on with the wordline enable, off after the dummy wordline has fallen} 780 735 0 0 0.15 0.15 {}
 T {pchb = acc | wld: off at once on acc, on again only after the dummy wordline has fallen.
 Output stage drives 17 precharge gates and 25 fF of wire.} 780 1285 0 0 0.15 0.15 {}
