@@ -72,6 +72,11 @@ apart, the dummy last; the precharge starts 40.0, 32.7 and 35.3 ns after the row
 1.03 and 0.87 ns before); write enable falls 6.6, 11.6 and 9.7 ns after the write wordline (0.96, 1.69 and 1.46
 ns before), since the dummy wordline now falls slowly; row 9 written and row 5 kept at each corner.
 
+`signoff sim -j 2 signoff/yarrow.toml decoder --corner tt,ss_cold`, before and after: wrong_rows 0; the worst
+line that must stay still 13.0 / 32.8 and 5.4 / 21.6 mV (after: the idle rows' rwl in every read, 31 to 33 mV
+at tt, held now by the weaker pull-down), against VDD/2 for a wrong row; acc to rwl at most 3.015 / 3.002 and
+7.254 / 7.361 ns.
+
 `signoff sim signoff/yarrow.toml active --corner tt`: supply_current 59.21 uA, 128 bits read, none wrong (61.16
 uA in the last CI run): the bitlines no longer discharge to 0 V. `signoff sim signoff/yarrow.toml standby
 --corner ff_hot`: 1.337 uA with the clock running, 1.195 and 1.154 uA stopped low and high, as before.
