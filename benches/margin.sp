@@ -91,9 +91,10 @@ rdac_bit9 l9 r9 4k
 coffset r9 0 2p
 
 * Gate from the source to column 0's RBL, on in an offset read from acc's rise until the dummy wordline rises,
-* so that RBL floats from there to the sense instant as in a read. The 2/0.15 PMOS carries it at a high vref,
+* so that RBL floats from there to the sense instant as in a read; sae keeps it off once the timer has closed
+* the wordlines after the sense instant, until acc falls. The 2/0.15 PMOS carries it at a high vref,
 * the 1/0.15 NMOS at a low one; their junctions add about 1.5 fF to column 0's RBL in every read.
-xgate_enable wl_dummy acc offset_gate 0 0 vdd vdd gate_n sky130_fd_sc_hd__and3b_1
+xgate_enable wl_dummy sae acc offset_gate 0 0 vdd vdd gate_n sky130_fd_sc_hd__and4bb_1
 xgate_invert gate_n 0 0 vdd vdd gate_p sky130_fd_sc_hd__inv_1
 xgate_n r9 gate_n xcolumn0.rbl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -124,13 +125,17 @@ xgate_p r9 gate_p xcolumn0.rbl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.
 * time steps stay as they are (notes/macro_bench_time.md, notes/ci_schedule.md)
 .options klu bypass=1
 * the read row's stored nodes (column 0, the group of columns 1 to 14, column 15): yarrow.margin fails the
-* bench if any read leaves a cell on the other side of VDD/2, and prints the lowest 1 and highest 0 a read leaves
-.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q)
+* bench if any read leaves a cell on the other side of VDD/2 or a stored 1 above 1.95 V, and prints the lowest
+* and highest 1 and the highest 0 a read leaves; the same for the replica's read cell (cell 0), which
+* calibration reads about a dozen times under the replica row's wordline and foot; and the replica's read
+* bitline, for the lowest bitline level; and the clock, whose falling edge after an offset read's sense instant
+* is where the sequencer samples q0 and where yarrow.margin reads the decision
+.save v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q) v(clk)
 
 .control
 set num_threads=1
 tran 5n 4.86u
-wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q)
+wrdata margin.dat v(vdd) v(sae) v(xcolumn0.rbl) v(vref) v(q0) v(gate_n) v(gate_p) v(rwl) v(xcolumn0.xcell5.q) v(xcolumns1to14.q) v(xcolumn15.q) v(xreplica.rbl) v(rwl_rep) v(xreplica.xcell0.q) v(clk)
 rusage all
 .endc
 .end

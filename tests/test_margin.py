@@ -46,10 +46,21 @@ def search(offset, shift):
     return found
 
 
-def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3):
+OVERSHOOT = {"cell0": 0.06, "cells1to14": 0.05, "cell15": 0.09}
+
+
+def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off=6e-9, replica_reads=3,
+              overshoot=None, rbl_floor=0.30, replica_floor=0.25, replica_lift=(0.08, 0.08), late=None):
     """Replica reads (row low), then the reads of the two words, one a cycle from cycle 1 with the given RBL at
     the sense instant, then the offset reads, one a cycle. RBL falls at 0.1 V/ns in a read of 1, so the level
-    at the sense instant is the given one."""
+    at the sense instant is the given one, until it stops at rbl_floor (the wordline has closed); the replica's
+    RBL falls the same way in its reads and stops at replica_floor. Each read lifts a stored 1 by its cell's
+    overshoot 1 to 3 ns after the wordline has fallen, as the read port's last edges do. The replica's read cell
+    holds 1 in the first half of the replica reads and 0 after (calibration writes 1, then 0); each read dips its
+    1 by 350 mV and then lifts it by replica_lift (the first read's, then the others'), and lifts its 0 by 100 mV.
+    The clock rises at each cycle's start and falls 50 ns later; the latch decides 1 ns after its sense instant,
+    or, for the offset read late = (index, delay), delay after it, holding the previous decision until then."""
+    overshoot = OVERSHOOT if overshoot is None else overshoot
     trials = search(offset, -16e-3) if trials is None else trials
     cycles = 1 + replica_reads + len(levels) + len(trials) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -57,12 +68,25 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     waves["vdd"][:] = SUPPLY
     waves["vref"][:] = vref
     waves["rbl"][:] = SUPPLY
+    waves["rbl_rep"][:] = SUPPLY
     waves["gate_p"][:] = SUPPLY
+    waves["clk"] = np.where(time % PERIOD < PERIOD / 2, SUPPLY, 0.0)
     decision = np.zeros(time.size)
+    ones = (replica_reads + 1) // 2
+    waves["replica"] = np.where(time < (1 + ones) * PERIOD - 20e-9, SUPPLY, 0.0)
     for number in range(replica_reads):
         start = (1 + number) * PERIOD
+        waves["rwl_rep"] += pulse(time, start + 2e-9, start + 50e-9)
+        cycle = (time > start) & (time < start + PERIOD - 20e-9)
+        if number < ones:
+            waves["replica"][cycle & (time > start + 3e-9) & (time < start + 5e-9)] -= 0.35
+            waves["replica"][cycle & (time > start + 51e-9) & (time < start + 53e-9)] += replica_lift[min(number, 1)]
+        else:
+            waves["replica"][cycle & (time > start + 3e-9) & (time < start + 5e-9)] += 0.10
         waves["sae"] += pulse(time, start + SENSE_DELAY, start + 50e-9)
         kick(time, waves, start)
+        inside = (time > start + 2e-9) & (time < start + 60e-9)
+        waves["rbl_rep"][inside] = np.maximum(SUPPLY - 0.1e9 * (time[inside] - start - 2e-9), replica_floor)
     first = 1 + replica_reads
     for number, level in enumerate(levels):
         start = (first + number) * PERIOD
@@ -83,8 +107,10 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
         inside = (time > start + 1.5e-9) & (time < start + 60e-9)
         waves["rbl"][inside] = vref + value
         kick(time, waves, start)
-        decision[time > start + SENSE_DELAY + 1e-9] = SUPPLY if one else 0
+        delay = late[1] if late is not None and late[0] == number else 1e-9
+        decision[time > start + SENSE_DELAY + delay] = SUPPLY if one else 0
     waves["q"] = decision
+    waves["rbl"] = np.maximum(waves["rbl"], rbl_floor)
     # the read row's cells: column 0 holds its bit of each word, columns 1 to 14 the same, column 15 a 1 in
     # both; each word is written 20 ns before its cycle; every read dips a stored 1 and lifts a stored 0
     word_two = (first - len(levels) + 1) * PERIOD - 20e-9
@@ -93,6 +119,9 @@ def waveforms(levels=(1.20, 1.74), offset=7e-3, vref=1.45, trials=None, gate_off
     for name, dip in (("cell0", 0.30), ("cells1to14", 0.25), ("cell15", 0.20)):
         reading = (waves["rwl"] > SUPPLY / 2) & (time % PERIOD > 3e-9) & (time % PERIOD < 5e-9)
         waves[name][reading] += np.where(waves[name][reading] > SUPPLY / 2, -dip, dip / 2)
+        after = (time % PERIOD > 51e-9) & (time % PERIOD < 53e-9) & (time >= (first - len(levels)) * PERIOD) \
+            & (waves[name] > SUPPLY / 2)
+        waves[name][after] += overshoot[name]
     return time, waves
 
 
@@ -117,6 +146,70 @@ def test_read_disturb_known_levels():
     assert figures["row_reads"] == 2 + margin.OFFSET_READS
     assert figures["stored_one_min_mv"] == pytest.approx((SUPPLY - 0.30) * 1e3, abs=0.5)
     assert figures["stored_zero_max_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_stored_one_max_and_bitline_known_levels():
+    print("margin: reads lift a stored 1 by 60, 50 and 90 mV after the wordline; RBL stops at 300, the replica's at 250 mV")
+    figures = margin.measure(*waveforms())
+    assert figures["stored_one_max_mv"] == pytest.approx((SUPPLY + 0.09) * 1e3, abs=0.5)
+    assert figures["bitline_min_mv"] == pytest.approx(250, abs=0.5)
+
+
+@pytest.mark.parametrize("highest", ["cell0", "cells1to14"])
+def test_stored_one_max_worst_cell_either_way(highest):
+    lifts = dict(OVERSHOOT, **{highest: 0.13})
+    print(f"margin: {highest} lifted 130 mV, the others at most 90 mV")
+    assert margin.measure(*waveforms(overshoot=lifts))["stored_one_max_mv"] == pytest.approx(1930, abs=0.5)
+
+
+@pytest.mark.parametrize("rbl_floor, replica_floor, lowest", [(-0.04, 0.25, -40), (0.30, 0.12, 120)])
+def test_bitline_min_either_bitline(rbl_floor, replica_floor, lowest):
+    figures = margin.measure(*waveforms(rbl_floor=rbl_floor, replica_floor=replica_floor))
+    assert figures["bitline_min_mv"] == pytest.approx(lowest, abs=0.5)
+
+
+def test_stored_one_past_the_models_range_fails():
+    print("margin: a read lifts the cells of columns 1 to 14 to 1.96 V")
+    with pytest.raises(MeasurementError, match="past the 1.95 V"):
+        margin.measure(*waveforms(overshoot=dict(OVERSHOOT, cells1to14=0.16)))
+
+
+def test_replica_cell_known_levels():
+    print("margin: the replica's 1 dips 350 mV and rises 80 mV over VDD after its reads, its 0 rises 100 mV")
+    figures = margin.measure(*waveforms())
+    assert figures["replica_reads"] == 3
+    assert figures["replica_one_min_mv"] == pytest.approx((SUPPLY - 0.35) * 1e3, abs=0.5)
+    assert figures["replica_zero_max_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["replica_one_max_mv"] == pytest.approx((SUPPLY + 0.08) * 1e3, abs=0.5)
+    # the array's figures do not take the replica's
+    assert figures["stored_one_max_mv"] == pytest.approx((SUPPLY + 0.09) * 1e3, abs=0.5)
+
+
+@pytest.mark.parametrize("lifts", [(0.12, 0.04), (0.04, 0.12)])
+def test_replica_highest_one_from_either_read(lifts):
+    figures = margin.measure(*waveforms(replica_reads=4, replica_lift=lifts))
+    assert figures["replica_one_max_mv"] == pytest.approx((SUPPLY + 0.12) * 1e3, abs=0.5)
+
+
+def test_replica_read_that_flips_its_cell_fails():
+    time, waves = waveforms()
+    first_read = margin.crossings(time, waves["rwl_rep"], SUPPLY / 2, rising=True)[0]
+    waves["replica"][time > first_read + 4e-9] = 0.0
+    print("margin: the replica's cell flips to 0 V during its first read")
+    with pytest.raises(MeasurementError, match="flipped the cell it read: replica"):
+        margin.measure(time, waves)
+
+
+def test_replica_past_the_models_range_fails():
+    with pytest.raises(MeasurementError, match="of the replica row drove a stored 1 to 1.960 V"):
+        margin.measure(*waveforms(replica_lift=(0.16, 0.08)))
+
+
+def test_replica_never_read_fails():
+    time, waves = waveforms()
+    waves["rwl_rep"][:] = 0.0
+    with pytest.raises(MeasurementError, match="the replica row's wordline never rises"):
+        margin.measure(time, waves)
 
 
 @pytest.mark.parametrize("deeper", ["cell0", "cell15"])
@@ -204,6 +297,32 @@ def test_overlap_wider_than_one_unit_fails():
         [(0.0, 60e-3, False)] * (margin.OFFSET_READS - 4)
     with pytest.raises(MeasurementError, match="by more than 1.76 mV"):
         margin.latch_offset(trials, band=1.8 / 1024)
+
+
+@pytest.mark.parametrize("offset, index", [(20e-3, 0), (20e-3, 1), (-20e-3, 1)])
+def test_late_decision_read_where_the_sequencer_samples(offset, index):
+    # an offset read decided 36 ns after its sense instant, 7 ns before the clock falls (seen at ss_cold): 30 ns
+    # after the instant the latch still holds the previous read's decision, the other one here (a late 1 after a
+    # 0, a late 0 after a 1), which disagrees with the search
+    trials = search(offset, -16e-3)
+    print(f"margin: offset {offset * 1e3:+.0f} mV, trial {index} decided {int(trials[index][1])} 36 ns late")
+    figures = margin.measure(*waveforms(offset=offset, trials=trials, late=(index, 36e-9)))
+    assert figures["latch_offset_mv"] == pytest.approx(offset * 1e3, abs=UNIT * 1e3)
+
+
+def test_clock_stopped_fails():
+    time, waves = waveforms()
+    waves["clk"][:] = SUPPLY
+    with pytest.raises(MeasurementError, match="run ends before the decision"):
+        margin.measure(time, waves)
+
+
+def test_clock_edge_too_late_fails():
+    time, waves = waveforms()
+    first_trial = margin.crossings(time, waves["gate_n"], SUPPLY / 2, rising=True)[0]
+    waves["clk"][(time > first_trial) & (time < first_trial + 2.5 * PERIOD)] = SUPPLY
+    with pytest.raises(MeasurementError, match="no falling clock edge within 100 ns"):
+        margin.measure(time, waves)
 
 
 def test_gate_on_at_the_sense_instant_fails():
