@@ -318,5 +318,7 @@ margin bench. Rows H8 and H9; the other findings of this review are answered els
        1870, 1443, 1865, 1460 and 1445 mV, lowest bitline 503, 223, 560, 116 and 317 mV, margin 250.7,
        234.5, 222.9, 287.4 and 181.9 mV; ``--corner fs_cold,ff_hot --samples 4``: at most 1866 mV, at least
        313 mV. ``timer_order --corner tt,ss_cold,fs_cold``: R4's order kept, acc to rwl 7.16 ns at ss_cold.
-       ``active --corner tt``: 59.21 uA. Still past a rail, none a stored node: the read node x as a read
+       ``active --corner tt``: 59.21 uA. ``macro --corner tt``: 512 bits, ready after 25 clocks, read access
+       3.124 ns, write release 7.10 ns and precharge 41.86 ns after their wordlines. Still past a rail, none a
+       stored node: the read node x as a read
        starts (2.40 V at tt, as before) and the read feet (0.1 V over, up to 0.17 V under).

@@ -81,6 +81,11 @@ at tt, held now by the weaker pull-down), against VDD/2 for a wrong row; acc to 
 uA in the last CI run): the bitlines no longer discharge to 0 V. `signoff sim signoff/yarrow.toml standby
 --corner ff_hot`: 1.337 uA with the clock running, 1.195 and 1.154 uA stopped low and high, as before.
 
+`signoff sim signoff/yarrow.toml macro --corner tt` (the two 1.2 V points it starts beside were stopped, to run
+the macro once): 512 of 512 bits, ready after 25 clocks, code 20 (f1 9, f0 32), read access 3.124 ns over 31
+reads (from the wordline's rise; no run of commit b86afa4 at tt to set beside it); the write drivers release
+7.10 ns after the write wordline falls, the precharge starts 41.86 ns after the read wordline.
+
 ## Still past a rail
 
 Saved around the reads of the margin bench, no mismatch, after the fix; none is a stored node:
