@@ -163,15 +163,37 @@ regular. The latch was drawn that way first (94.3 x 33.0 um, 282 fF of wiring); 
 
 ## The bench
 
-The latch decides a read bitline 40 mV above and then 40 mV below vref at codes 4, 16 and 28 (six
-decisions a sample, two 100 ns read slots a code at 10 MHz). The code lines, the string enable, the
-precharge and sae come from sky130_fd_sc_hd inverters fed through 1 k with 0.5 ns edges. The bitline
-(35 fF) is precharged by rbl_precharge and discharged towards its level through 20 k; the level is the
-string's tap at the code plus or minus 40 mV, read from an operating point before the transient
-(alterparam, reset). vref carries the real latch, 16 x 22 fF for the other latches' input networks
-(the schematic latch's inn takes 20.5 to 21.2 fF with sae low, plus about 1 fF of drawn wiring) and
-30 fF of wire. The figures: sense_core.wrong_decisions and sense_core.decision_ns (the slowest of the
-six, sae at half supply to the first StrongARM output at half supply). About 20 s a sample at tt.
+benches/sense_core.sp reads as the macro reads (design review H4). The latch under test decides its read
+bitline 40 mV above and then 40 mV below vref at codes 4, 16 and 28: six reads a sample, two 100 ns slots a
+code at 10 MHz, each code set one clock before its first read. The drivers are sky130_fd_sc_hd inverters fed
+through 1 k with 0.5 ns edges: the code lines, the string enable, the precharge, the read enables of two rows
+and sae.
+
+- The line: rbl_precharge precharges it and releases it at the slot's start; a bitcell10t holding 1 discharges
+  it through its read port, whose read wordline and read foot a wl_driver drives (row a, with the gates of 15
+  more cells and the row's 16 fF wires); the column's 15 other cells sit idle on it, holding 0, with its 13 fF
+  wire. The latch's q drives a buf_2.
+- vref: the drawn string and tree, the 30 fF wire, and 17 drawn latches: the one under test and 16 others on
+  the same sae, each on a bitline of its own (precharge, a cell on row b, 18.1 fF for its wire and idle cells),
+  the odd ones reading 1 (their line about 200 mV under vref) and the even ones 0, so that at every read eight
+  latches decide 1 and eight 0 and their kick on vref is the macro's.
+- sae: rw_timer's output stage (PMOS W 6, NMOS W 2) behind an inv_2, and its 16 fF line.
+- The reads end 3 ns before sae, so the line stands still when the latches sample it; a line still falling at
+  the read's slope would be decided some 100 mV lower (notes/sense_core_bench_falling_line.md). The level is
+  set by the read's width, found for each sample (mismatch is kept across alterparam and reset): a discharge
+  run reads six fixed widths (0.6 to 5.4 ns) and each level's width comes from the piecewise line through the
+  levels they left; the six reads then run once, each width is set right by rbl - vref at that pass's sense
+  instant, and the second pass (a third if a read still stands more than 3 mV off) is measured. A read whose
+  rbl - vref at the sense instant (sae rising through half the supply) misses 40 mV by more than 5 mV voids
+  the run as a bench fault.
+- Figures: sense_core.wrong_decisions; sense_core.decision_ns, the slowest of the six from sae at half supply
+  to q at half supply (the earlier bench took the StrongARM's first output; q adds the SR latch); printed
+  beside them sense_error_mv (the largest miss of 40 mV), vref_step_mv (vref's largest rise in the 3 ns after
+  sae), and highest_v and lowest_v with the extremes of rbl, vref, sae and q. Each read prints rbl - vref at the
+  sense instant, q, its decision time, the vref step and how many of the other 16 latches decided right.
+- Cost: three to four transients of the whole circuit a sample, some 100 s at tt on a quiet machine (1 thread);
+  time-step control trtol=1 for the discharge run and reltol=1e-4 for the reads, so that a read's level comes
+  within 0.5 mV of itself from run to run.
 
 ## Magic traps met
 
