@@ -5,8 +5,8 @@
 .include ../build/xschem/ref_tree.spice
 .include ../build/xschem/rbl_precharge.spice
 .include ../build/xschem/sense_latch.spice
+.include ../build/xschem/sense_timer.spice
 .include ../build/xschem/bitcell10t.spice
-.include ../build/xschem/wl_driver.spice
 .param vdd=1.8
 .option num_threads=1
 .options klu bypass=1
@@ -17,7 +17,7 @@
 * margin bench.
 
 * The latch under test reads as in the macro: its bitline is precharged by rbl_precharge, then floats and is
-* discharged by a bitcell10t holding 1 through the read port, whose wordline and read foot a wl_driver drives;
+* discharged by a bitcell10t holding 1 through the read port, its wordline and read foot driven by standard cells;
 * vref from the drawn string and tree carries it and the 16 other drawn latches, which share its sae and decide
 * their own bitlines (eight 1s, eight 0s) at every read, so their kick on vref is the macro's.
 * Timing at 10 MHz: six read slots of 100 ns from s1 .. s6, two a code (the bitline 40 mV above vref, then 40 mV
@@ -94,19 +94,25 @@ vsae_i sae_i 0 pwl(0 0 {s1+tsae} 0 {s1+tsae+e} {vdd*saeon} {s1+tsoff} {vdd*saeon
 + {s5+tsoff} {vdd*saeon} {s5+tsoff+e} 0 {s6+tsae} 0 {s6+tsae+e} {vdd*saeon} {s6+tsoff} {vdd*saeon} {s6+tsoff+e} 0)
 rsae_i sae_i sae_r 1k
 xinv_sae sae_r 0 0 vdd vdd saeb sky130_fd_sc_hd__inv_2
-* sae's driver as rw_timer's output stage: PMOS W 6, NMOS W 2, for 17 latches and the line
+* sae's driver as rw_timer's output stage: PMOS W 6, NMOS W 2, into sense_timer beside it
 xsae_p sae saeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
 xsae_n sae saeb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* the latches' switch and tail phases, made once for the 17 as in yarrow_core
+xsense_timer sae son sonb tl tlc vdd 0 sense_timer
 
-* Rows: a row driver each, selected (sel high), its read enable from the drivers above; write enable and sleep
-* hold low. Row a holds the read cell and, as the replica row in row_decoder, the gates of 15 more cells (the
-* read stack's W 0.5 L 2 NMOS and the W 0.42 pull-up); row b holds the other columns' 16 cells.
-xrowa vdd wlen_a 0 rwla rwlba wwla 0 vdd vdd 0 wl_driver
+* Rows: each row's read wordline from a buf_4 and its read foot from an inv_4 on its read enable; the write
+* wordlines low. The macro's wl_driver closes a read slowly (its wordline falls in 4 to 6 ns at tt, design review
+* H9), which would bend the short reads that place this bench's levels; sharp standard-cell edges let the read's
+* width set the level. Row a holds the read cell and, as the replica row in row_decoder, the gates of 15 more
+* cells (the read stack's W 0.5 L 2 NMOS and the W 0.42 pull-up); row b holds the other columns' 16 cells.
+xrowa_wl wlen_a 0 0 vdd vdd rwla sky130_fd_sc_hd__buf_4
+xrowa_foot wlen_a 0 0 vdd vdd rwlba sky130_fd_sc_hd__inv_4
 xrowa_gn 0 rwla 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=15 m=15
 xrowa_gp vdd rwla vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=15 m=15
-xrowb vdd wlen_b 0 rwlb rwlbb wwlb 0 vdd vdd 0 wl_driver
+xrowb_wl wlen_b 0 0 vdd vdd rwlb sky130_fd_sc_hd__buf_4
+xrowb_foot wlen_b 0 0 vdd vdd rwlbb sky130_fd_sc_hd__inv_4
 * row wires, as an array row in yarrow_core: 17 columns of 4.5 um and 5 um to the driver, metal 1, 16 fF
 cwire_rwla rwla 0 16f
 cwire_rwlba rwlba 0 16f
@@ -115,9 +121,10 @@ cwire_rwlbb rwlbb 0 16f
 
 * The latch under test and its column: precharge, the read cell holding 1 on row a, the column's 15 other cells
 * idle (read wordline low, read foot high, holding 0), the write lines high as the idle write driver holds them,
-* and the column's wire, 16 cells at 3.5 um and 10 um to the periphery in metal 2, 13 fF as in column.
+* and the column's wire, 16 cells at 3.5 um, 10 um to the periphery and 18 um across the first tier of latches
+* in metal 2, 17 fF as in column.
 xpre pchb rbl vdd rbl_precharge
-xcell vdd vdd wwla rbl rwla rwlba vdd 0 bitcell10t
+xcell vdd vdd 0 rbl rwla rwlba vdd 0 bitcell10t
 xidle1 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
 xidle2 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
 xidle3 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
@@ -133,104 +140,111 @@ xidle12 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
 xidle13 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
 xidle14 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
 xidle15 vdd vdd 0 rbl 0 vdd vdd 0 bitcell10t
-cwire_rbl rbl 0 13f
-xl rbl vref sae q vdd 0 sense_latch
+cwire_rbl rbl 0 17f
+xl rbl vref son sonb tl tlc q vdd 0 sense_latch
 xbuf q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
 
-* The other 16 columns at the read row, each with its own bitline, precharge and drawn latch on vref and sae.
+* The other 16 columns at the read row, each with its own bitline, precharge and drawn latch on vref and the
+* timer's lines.
 * Their cells on row b hold 1 in the odd columns and 0 in the even ones, so at every read eight bitlines stand
 * some 200 mV under vref and eight stay high, and the latches split as a word's do. Each bitline carries its column's wire and
-* 15 idle cells as a plain 18.1 fF (13 fF of wire and 15 x 0.34 fF, a cell's load on rbl at tt, 1.2 to 1.8 V).
+* 15 idle cells as a plain 22.1 fF (17 fF of wire and 15 x 0.34 fF, a cell's load on rbl at tt, 1.2 to 1.8 V).
 * Each latch output drives a buffer, as the latch under test's does.
 xpre1 pchb rbl1 vdd rbl_precharge
-xcell1 vdd vdd wwlb rbl1 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl1 rbl1 0 18.1f
-xl1 rbl1 vref sae q1 vdd 0 sense_latch
+xcell1 vdd vdd 0 rbl1 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl1 rbl1 0 22.1f
+xl1 rbl1 vref son sonb tl tlc q1 vdd 0 sense_latch
 xbuf1 q1 0 0 vdd vdd qbuf1 sky130_fd_sc_hd__buf_2
 xpre2 pchb rbl2 vdd rbl_precharge
-xcell2 vdd vdd wwlb rbl2 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl2 rbl2 0 18.1f
-xl2 rbl2 vref sae q2 vdd 0 sense_latch
+xcell2 vdd vdd 0 rbl2 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl2 rbl2 0 22.1f
+xl2 rbl2 vref son sonb tl tlc q2 vdd 0 sense_latch
 xbuf2 q2 0 0 vdd vdd qbuf2 sky130_fd_sc_hd__buf_2
 xpre3 pchb rbl3 vdd rbl_precharge
-xcell3 vdd vdd wwlb rbl3 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl3 rbl3 0 18.1f
-xl3 rbl3 vref sae q3 vdd 0 sense_latch
+xcell3 vdd vdd 0 rbl3 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl3 rbl3 0 22.1f
+xl3 rbl3 vref son sonb tl tlc q3 vdd 0 sense_latch
 xbuf3 q3 0 0 vdd vdd qbuf3 sky130_fd_sc_hd__buf_2
 xpre4 pchb rbl4 vdd rbl_precharge
-xcell4 vdd vdd wwlb rbl4 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl4 rbl4 0 18.1f
-xl4 rbl4 vref sae q4 vdd 0 sense_latch
+xcell4 vdd vdd 0 rbl4 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl4 rbl4 0 22.1f
+xl4 rbl4 vref son sonb tl tlc q4 vdd 0 sense_latch
 xbuf4 q4 0 0 vdd vdd qbuf4 sky130_fd_sc_hd__buf_2
 xpre5 pchb rbl5 vdd rbl_precharge
-xcell5 vdd vdd wwlb rbl5 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl5 rbl5 0 18.1f
-xl5 rbl5 vref sae q5 vdd 0 sense_latch
+xcell5 vdd vdd 0 rbl5 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl5 rbl5 0 22.1f
+xl5 rbl5 vref son sonb tl tlc q5 vdd 0 sense_latch
 xbuf5 q5 0 0 vdd vdd qbuf5 sky130_fd_sc_hd__buf_2
 xpre6 pchb rbl6 vdd rbl_precharge
-xcell6 vdd vdd wwlb rbl6 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl6 rbl6 0 18.1f
-xl6 rbl6 vref sae q6 vdd 0 sense_latch
+xcell6 vdd vdd 0 rbl6 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl6 rbl6 0 22.1f
+xl6 rbl6 vref son sonb tl tlc q6 vdd 0 sense_latch
 xbuf6 q6 0 0 vdd vdd qbuf6 sky130_fd_sc_hd__buf_2
 xpre7 pchb rbl7 vdd rbl_precharge
-xcell7 vdd vdd wwlb rbl7 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl7 rbl7 0 18.1f
-xl7 rbl7 vref sae q7 vdd 0 sense_latch
+xcell7 vdd vdd 0 rbl7 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl7 rbl7 0 22.1f
+xl7 rbl7 vref son sonb tl tlc q7 vdd 0 sense_latch
 xbuf7 q7 0 0 vdd vdd qbuf7 sky130_fd_sc_hd__buf_2
 xpre8 pchb rbl8 vdd rbl_precharge
-xcell8 vdd vdd wwlb rbl8 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl8 rbl8 0 18.1f
-xl8 rbl8 vref sae q8 vdd 0 sense_latch
+xcell8 vdd vdd 0 rbl8 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl8 rbl8 0 22.1f
+xl8 rbl8 vref son sonb tl tlc q8 vdd 0 sense_latch
 xbuf8 q8 0 0 vdd vdd qbuf8 sky130_fd_sc_hd__buf_2
 xpre9 pchb rbl9 vdd rbl_precharge
-xcell9 vdd vdd wwlb rbl9 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl9 rbl9 0 18.1f
-xl9 rbl9 vref sae q9 vdd 0 sense_latch
+xcell9 vdd vdd 0 rbl9 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl9 rbl9 0 22.1f
+xl9 rbl9 vref son sonb tl tlc q9 vdd 0 sense_latch
 xbuf9 q9 0 0 vdd vdd qbuf9 sky130_fd_sc_hd__buf_2
 xpre10 pchb rbl10 vdd rbl_precharge
-xcell10 vdd vdd wwlb rbl10 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl10 rbl10 0 18.1f
-xl10 rbl10 vref sae q10 vdd 0 sense_latch
+xcell10 vdd vdd 0 rbl10 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl10 rbl10 0 22.1f
+xl10 rbl10 vref son sonb tl tlc q10 vdd 0 sense_latch
 xbuf10 q10 0 0 vdd vdd qbuf10 sky130_fd_sc_hd__buf_2
 xpre11 pchb rbl11 vdd rbl_precharge
-xcell11 vdd vdd wwlb rbl11 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl11 rbl11 0 18.1f
-xl11 rbl11 vref sae q11 vdd 0 sense_latch
+xcell11 vdd vdd 0 rbl11 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl11 rbl11 0 22.1f
+xl11 rbl11 vref son sonb tl tlc q11 vdd 0 sense_latch
 xbuf11 q11 0 0 vdd vdd qbuf11 sky130_fd_sc_hd__buf_2
 xpre12 pchb rbl12 vdd rbl_precharge
-xcell12 vdd vdd wwlb rbl12 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl12 rbl12 0 18.1f
-xl12 rbl12 vref sae q12 vdd 0 sense_latch
+xcell12 vdd vdd 0 rbl12 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl12 rbl12 0 22.1f
+xl12 rbl12 vref son sonb tl tlc q12 vdd 0 sense_latch
 xbuf12 q12 0 0 vdd vdd qbuf12 sky130_fd_sc_hd__buf_2
 xpre13 pchb rbl13 vdd rbl_precharge
-xcell13 vdd vdd wwlb rbl13 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl13 rbl13 0 18.1f
-xl13 rbl13 vref sae q13 vdd 0 sense_latch
+xcell13 vdd vdd 0 rbl13 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl13 rbl13 0 22.1f
+xl13 rbl13 vref son sonb tl tlc q13 vdd 0 sense_latch
 xbuf13 q13 0 0 vdd vdd qbuf13 sky130_fd_sc_hd__buf_2
 xpre14 pchb rbl14 vdd rbl_precharge
-xcell14 vdd vdd wwlb rbl14 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl14 rbl14 0 18.1f
-xl14 rbl14 vref sae q14 vdd 0 sense_latch
+xcell14 vdd vdd 0 rbl14 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl14 rbl14 0 22.1f
+xl14 rbl14 vref son sonb tl tlc q14 vdd 0 sense_latch
 xbuf14 q14 0 0 vdd vdd qbuf14 sky130_fd_sc_hd__buf_2
 xpre15 pchb rbl15 vdd rbl_precharge
-xcell15 vdd vdd wwlb rbl15 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl15 rbl15 0 18.1f
-xl15 rbl15 vref sae q15 vdd 0 sense_latch
+xcell15 vdd vdd 0 rbl15 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl15 rbl15 0 22.1f
+xl15 rbl15 vref son sonb tl tlc q15 vdd 0 sense_latch
 xbuf15 q15 0 0 vdd vdd qbuf15 sky130_fd_sc_hd__buf_2
 xpre16 pchb rbl16 vdd rbl_precharge
-xcell16 vdd vdd wwlb rbl16 rwlb rwlbb vdd 0 bitcell10t
-cload_rbl16 rbl16 0 18.1f
-xl16 rbl16 vref sae q16 vdd 0 sense_latch
+xcell16 vdd vdd 0 rbl16 rwlb rwlbb vdd 0 bitcell10t
+cload_rbl16 rbl16 0 22.1f
+xl16 rbl16 vref son sonb tl tlc q16 vdd 0 sense_latch
 xbuf16 q16 0 0 vdd vdd qbuf16 sky130_fd_sc_hd__buf_2
 
-* the sense core's reference: string and tree, drawn; vref carries the 17 latches and its wire, about 150 um
-* along the latches and to the tree, 30 fF as in yarrow_core; sae and pchb along the 17 columns, 16 fF each
+* the sense core's reference: string and tree, drawn; vref carries the 17 latches, whose extraction holds the line
+* along them, and its wire outside the cells (70 um to the tree and 18 um between the tiers, 18 fF as in
+* yarrow_core); sae runs 10 um to the timer (2 fF), the timer's lines 23 um outside the cells (5 fF each), pchb
+* along the 17 columns (16 fF)
 xstring en vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27
 + t28 t29 t30 t31 ref_string
 xtree t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + b0 b1 b2 b3 b4 vref vdd 0 ref_tree
-cwire_vref vref 0 30f
-cwire_sae sae 0 16f
+cwire_vref vref 0 18f
+cwire_sae sae 0 2f
+cwire_son son 0 5f
+cwire_sonb sonb 0 5f
+cwire_tl tl 0 5f
+cwire_tlc tlc 0 5f
 cwire_pchb pchb 0 16f
 
 * start: the read cell holds 1, the idle cells and row b's even cells 0, its odd cells 1; the latch under test
