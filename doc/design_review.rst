@@ -282,7 +282,9 @@ Review of the drawn core and the model
 --------------------------------------
 
 By reading the netlists, benches, layout script and notes, with the drawn cells built and the waveforms of the
-margin bench. Rows H8 and H9; the other findings of this review are answered elsewhere or pending.
+margin bench. Rows H1 to H4, H8 and H9; H5 to H7 are pending (``corner_crossings``, ``fault_circuit_model``,
+``ci_time`` and ``macro_memory``). Figures marked extracted come from benches that simulate the four drawn cells
+extracted (capacitance only) and the rest from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +295,43 @@ margin bench. Rows H8 and H9; the other findings of this review are answered els
      - Severity
      - Fix
      - Covered by
+   * - H1
+     - The drawn latch was one 94.3 x 33.0 um row with every terminal lifted to about 25 metal 3 tracks, 282 fF
+       of wiring a latch; with it extracted in every bench supply_current was 112.9 uA and read access 13.9 ns.
+     - High
+     - The latch's timing chain moved into one shared block (H3), and the latch redrawn by hand: 9.0 x 17.9 um
+       (161.1 um2, two column pitches, two tiers of latches), devices sharing diffusion in rows, each net drawn
+       where its devices stand, the shared lines straight across the cell; 50.4 fF of extracted wiring on the
+       nets that switch at every read (``notes/sense_core_layout.md``). The four drawn cells have their layout
+       keys in ``signoff/yarrow.toml``, so every bench simulates them extracted; the wire estimates cover only
+       what lies outside the cells.
+     - ``signoff run signoff/sense_core.toml --only drc,lvs,pex``: DRC clean in Magic and the kit's KLayout
+       deck, LVS match. Extracted: ``signoff sim ... active --corner tt`` 61.47 uA; ``... macro --corner
+       ss_cold`` 512 bits, read access 7.42 ns; the whole CI run's figures in the README.
+   * - H2
+     - The input pair was one 3.6/0.5 device a side, mirrored about a riser, not common-centroid.
+     - Medium
+     - MIP and MIN in two 1.8/0.5 halves each, laid A B B A in one NMOS row with the cross-coupled NMOS halves
+       (MLA MIP MIN MLB | MLB MIN MIP MLA), the sampled paths mirror images about the pair's axis. A first cut
+       that shared the middle drains moved the trip point by 16.5 mV (``notes/sense_latch_shared_drain.md``).
+     - The layout script and its plot (``doc/layout_sense_latch.png``); LVS merges the halves. A trip-point
+       deck (not kept): the drawn latch trips within 1 mV of the schematic at tt and at ss_cold.
+   * - H3
+     - Column 0's latch offset ran from -46.5 to +80.1 mV over the 80 margin samples: as the 17 latches'
+       switches opened, their charge kicked vref up by 230 to 240 mV within 50 ps, and each latch's own timing
+       chain, a few ps off its neighbours', sampled a different part of that kick. At the high codes vref rose
+       above the supply.
+     - High
+     - One sense_timer makes son, sonb and tl for all 17 latches, so every switch opens on the same edges; the
+       lvt PMOS switches shrink to 0.42/0.35, which brings vref's kick to about 100 mV, equal per unit of
+       capacitance to a bitline's; the compensation capacitors move to tlc, tl two inverters late, so they no
+       longer lift the sampled nodes past 1.95 V as the tail starts (``notes/sense_latch_shared_timing.md``).
+       The macro has 267 kit devices fewer.
+     - ``signoff sim ... margin --corner ff_hot --samples 4`` (schematic): offsets 14.0 to 52.8 mV before,
+       -5.7 to 3.0 mV after. Extracted, ``--corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 2``: offsets
+       -13.6 to -4.4 mV, margin 171.2 to 236.2 mV. The latch_offset row over 80 samples: the whole CI run.
+       Still open: at the f0 search's high codes at ff_hot, the end of a read lifts vn to 2.07 V and vref to
+       1.99 V (``latch_node_range``).
    * - H8
      - The margin bench's read-disturb check looked only at the array's read row, while calibration reads the
        replica's cell 0 ten times a reset under the replica row's own wordline and read foot.
@@ -322,3 +361,52 @@ margin bench. Rows H8 and H9; the other findings of this review are answered els
        3.124 ns, write release 7.10 ns and precharge 41.86 ns after their wordlines. Still past a rail, none a
        stored node: the read node x as a read
        starts (2.40 V at tt, as before) and the read feet (0.1 V over, up to 0.17 V under).
+
+Review of the shared sense timing
+---------------------------------
+
+The shared sense timer (H3) changed the sense latch's ports and the plan's block table, so it was reviewed as
+the plan was: by one reader who had no part in it, by reading the specification, the plan, the new schematics,
+the SPICE levels, the margin bench and the notes, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The sense core's own bench still placed the latch with its old six ports, so none of its 80 runs could
+       give a figure, and it had no timer and no other latch on vref.
+     - High
+     - The bench rewritten (H4): the shared timer drives the 17 drawn latches; the bitline floats from its
+       precharge and a read port discharges it.
+     - ``signoff run signoff/sense_core.toml`` in the whole CI run.
+   * - T2
+     - The change's figures came from the schematic at three corners; no bench had run the drawn latch, and the
+       smaller PMOS switch tracks a falling bitline more slowly (an estimate of 230 to 290 mV of lag at
+       sf_cold).
+     - Medium
+     - Runs on the landed design with the core extracted, listed under H1 and H3. The lag measured in the margin
+       bench (schematic, the read of 0xFFFF): vp stands 84 to 220 mV above the bitline as sae crosses half the
+       supply (sf_cold the most), and the switches open 0.3 to 0.4 ns later, so the latch takes the line at
+       about 0.1 ns after the sense instant; the replica is read the same way, so calibration places the code on
+       the same lag, and the lag differs by at most 3 mV between samples.
+     - ``signoff sim ... margin`` with column 0's vp saved (``notes/sense_latch_shared_timing.md``); the whole
+       CI run.
+   * - T3
+     - The end of a read lifts vn and vref past 1.95 V at the high codes of every calibration's f0 search at
+       1.8 V, not only at code 31.
+     - Medium
+     - None yet; the pending row ``latch_node_range`` names the high codes.
+     - Pending.
+   * - T4
+     - son and sonb reach the farthest latch about 4 ps after the nearest (82 ohm of metal 2 into 94 fF), which
+       no bench models; at 1 to 2 mV a ps of kick that is a fixed 2 to 8 mV between the replica and the
+       farthest column (an estimate).
+     - Low
+     - None yet; pending (``shared_line_skew``). Driving the lines from the middle of the two tiers halves it.
+     - Pending.
