@@ -156,9 +156,9 @@ def test_calibration_missing_fails(tmp_path):
 
 def latch_log(offsets=None, noise="7.5e-04", falling_rate=-4.3e7):
     """The latch deck's lines: offsets 5 to 9 mV by code with the lines still, and 0.3 ns x the rate more with
-    them falling at code 6."""
+    them falling at code 18."""
     lines = []
-    for falling, code, reference in ((0, 6, 0.83125), (0, 30, 1.35625), (0, 18, 1.09375), (1, 6, 0.83125)):
+    for falling, code, reference in ((0, 6, 0.83125), (0, 30, 1.35625), (0, 18, 1.09375), (1, 18, 1.09375)):
         for latch in range(1, 9):
             value = (offsets or {}).get((falling, code, latch), 0.004 + 0.001 * code / 6)
             if falling:
@@ -172,7 +172,7 @@ def latch_log(offsets=None, noise="7.5e-04", falling_rate=-4.3e7):
 def test_latch_log_known_values():
     print("model bench: offsets 5 to 9 mV by code, 0.3 ns of sampling delay, noise 0.75 mV")
     spread = {(falling, code, latch): 0.004 + 0.001 * code / 6 + 0.01 * (latch - 4.5)
-              for falling, code in ((0, 6), (0, 18), (0, 30), (1, 6)) for latch in range(1, 9)}
+              for falling, code in ((0, 6), (0, 18), (0, 30), (1, 18)) for latch in range(1, 9)}
     text = latch_log(spread)
     latch = model_bench.latch_from(model_bench.offsets_from(text), model_bench.noise_from(text))
     assert latch.offset(0.83125) == pytest.approx(0.005)

@@ -26,8 +26,9 @@ DECK_SECONDS = {"operating": 180, "latch": 420, "read": 420, "cal": 600}
 MISMATCH_SEED = 7
 LATCHES = 8
 OFFSET_CODES = (6, 18, 30)
-# the code at which the latch's sampling delay is found, and the ramp's rate there (V/s, falling)
-DELAY_CODE = 6
+# the code at which the latch's sampling delay is found, and the ramp's rate there (V/s, falling): near the codes
+# where calibration's f1 lands, since the delay depends on the level through the switches' conductance
+DELAY_CODE = 18
 RAMP_RATE = 0.05e9
 # the latch deck's search: -128 to +128 mV in eight halvings, 1 mV wide at the end
 OFFSET_RANGE = 0.128

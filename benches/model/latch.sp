@@ -153,13 +153,14 @@ let line = 0
 let rate = 0
 let falling = 0
 
-* Offset at codes 6, 30 and 18 with the lines still, then at code 6 with the lines falling at 0.05 V/ns. Each
+* Offset at codes 6, 30 and 18 with the lines still, then at code 18 with the lines falling at 0.05 V/ns. Each
 * latch's input (bitline less vref) is searched in eight halvings of -128 to +128 mV, every trial a fresh
 * transient from the operating point, so no decision leaves charge for the next. A latch that says 1 saw the
 * bitline under its threshold, so its next trial is higher. A last transient at the found level gives the
 * line less vref just before the sense instant (sae at VDD/2), extrapolated from 0.3 and 0.1 ns before it.
-* Code 106 stands for code 6 with the lines falling.
-foreach code 6 30 18 106
+* Code 118 stands for code 18 with the lines falling: near the codes where the replica's read of 1 flips (13 to
+* 16 with the sense core extracted), since the switches' conductance, and so the delay, depends on the level.
+foreach code 6 30 18 118
   let c = $code
   if c ge 100
     let c = c - 100

@@ -19,3 +19,15 @@ Causes:
 
 Fix: the model starts each read from V_0, the line's level at t_wl in the block run, and the latch decides on
 the line at t_sae + t_d (yarrow/model.py). With both, tt gave code error 0 (model and transistors both 19, f1 7).
+
+## The delay depends on the level (shared sense timing, sense core extracted)
+
+With the shared sense timer, the smaller lvt PMOS switches and the sense core extracted, the model bench
+(`signoff sim signoff/yarrow.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`) gave code errors of 1, 2, 0,
+3 and 1 LSB: the model's f1 was 17 to 19 at the cold corners against the transistors' 13 to 16. The delay, still
+found at code 6 (0.83 V at 1.4 V), came out -0.23, -0.90, -0.11, -1.11 and -0.32 ns: at 0.83 V both switches
+conduct least (the NMOS near its threshold, the 0.42 um lvt PMOS with little overdrive), so the sampled node
+trails the line by about a nanosecond, while the replica's read of 1 flips at codes 13 to 16 (1.0 to 1.05 V),
+where the switches conduct better. Fix: the delay is found at code 18 (1.09 V at 1.4 V), the still code nearest
+to where f1 lands. A run on a copy of the project with that change (`--corner sf_cold,ss_cold,tt`): delay -0.25,
+-0.15 and -0.04 ns, code error 0 at each.
