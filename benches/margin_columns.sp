@@ -38,9 +38,9 @@ xmnrb rmid d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=
 
 * latch front end: sampling switches, sample and tail-coupling capacitors, input pair, tail and its resets
 xmspp vp sonb rbl vp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
-xmsnp rbl son vp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xmsnp rbl son vp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
 xmspn vn sonb vref vn sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 mult={n} m={n}
-xmsnn vref son vn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
+xmsnn vref son vn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 mult={n} m={n}
 xcp vp vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
 xcn vn vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 mult={n} m={n}
 xccp vp tlc sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 mult={n} m={n}

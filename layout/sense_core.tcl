@@ -445,7 +445,7 @@ proc mc {x y {o h}} {
     sq mcon $x $y 0.085
     if {$o eq "h"} { rc m1 $x $y 0.145 0.115 } else { rc m1 $x $y 0.115 0.145 }
 }
-# A row of MOS sharing one diffusion, centred on yc, drawn from x0 to the right; kind n, p or plvt.
+# A row of MOS sharing one diffusion, centred on yc, drawn from x0 to the right; kind n, p, nlvt or plvt.
 # segs: {c NET ?W? ?l|c|r?} a source/drain region W wide (0.29 um by default) whose contact stands at its
 # left, centre or right, not contacted if NET is -; {g NET L W ?t|b|-? ?YPAD?} a gate with its contact above
 # (t) or below (b) the row, at YPAD or 0.36 um past the tallest diffusion beside it. A region between gates
@@ -456,6 +456,7 @@ proc mrow {kind x0 yc segs} {
         n { set dl ndiff; set cl ndc; set fl "" }
         p { set dl pdiff; set cl pdc; set fl "" }
         plvt { set dl pdiff; set cl pdc; set fl pfetlvt }
+        nlvt { set dl ndiff; set cl ndc; set fl nfetlvt }
     }
     set n [llength $segs]
     set spans {}
@@ -822,7 +823,7 @@ set xtap [expr {$xsp - 0.4}]
 set xsn [expr {$xtap - 0.18 - 0.34 - [mrow_width $sn]}]
 foreach side {l r} {
     if {$side eq "l"} {
-        set a [mrow n $xsn $yS $sn]
+        set a [mrow nlvt $xsn $yS $sn]
         set b [mrow plvt $xsp $yS $sp]
         set t1 $xtap; set t2 [expr {$xtap + 0.4}]; set tc [expr {$xtap + 0.205}]
         set w1 [expr {$xtap - 0.18}]; set w2 $xw
@@ -830,7 +831,7 @@ foreach side {l r} {
         lassign $b xv2 gsb xi2
     } else {
         set b [mrow plvt [mx [expr {$xsp + [mrow_width $sp]}]] $yS [lreverse $sp]]
-        set a [mrow n [mx [expr {$xsn + [mrow_width $sn]}]] $yS [lreverse $sn]]
+        set a [mrow nlvt [mx [expr {$xsn + [mrow_width $sn]}]] $yS [lreverse $sn]]
         set t1 [mx [expr {$xtap + 0.4}]]; set t2 [mx $xtap]; set tc [mx [expr {$xtap + 0.205}]]
         set w1 [mx $xw]; set w2 [mx [expr {$xtap - 0.18}]]
         lassign $a xv gs xi

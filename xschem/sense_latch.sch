@@ -14,9 +14,10 @@ sae fall stops the tail, and the switches close once x, y and cs are reset.
 A latch of its own timing opened its switches a few ps off its neighbours' and took
 part of their kick on vref as offset (notes/sense_latch_shared_timing.md).} 300 -530 0 0 0.15 0.15 {}
 T {switches, matched on both inputs: the PMOS (lvt) passes the upper half of the supply,
-the NMOS the lower; the PMOS well sits on its sampled node, so no body effect at 0.7 V
+the NMOS (lvt) the lower; the PMOS well sits on its sampled node, so no body effect at 0.7 V
 and no forward bias while on. PMOS 0.42/0.35, the least lvt device: with 0.84 um the
-17 latches kicked vref twice as far as their bitlines and offset followed it.} 120 -160 0 0 0.15 0.15 {}
+17 latches kicked vref twice as far as their bitlines and offset followed it. NMOS lvt:
+a standard one at 0.75 V left vp 50 mV off its line 3 ns after a read at sf_cold.} 120 -160 0 0 0.15 0.15 {}
 T {sample capacitors: 2.1 x 2.1 um MIM, about 10 fF each. With the gates they hold
 both inputs while the pair turns on, so its charge moves vp and vn alike and reaches
 neither vref nor the bitline. vref sees 21 to 25 fF a latch while sae is low.} 320 540 0 0 0.15 0.15 {}
@@ -199,14 +200,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 10 3 1 {name=MSPP W=0.42 L=0.35 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 250 3 0 {name=MSNP W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 250 3 0 {name=MSNP W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 320 3 1 {name=MSNN W=0.84 L=0.15 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 320 3 1 {name=MSNN W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 540 3 0 {name=MSPN W=0.42 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
