@@ -53,6 +53,18 @@ at ss_cold with both inputs near 0.76 V the latch did not decide within 7.5 ns. 
 lift comes as the pair draws: 1.85 V peak at tt, code 31, and a decision in 3.7 ns at ss_cold near 0.76 V (3.99 ns
 with the capacitors on tl).
 
+## The NMOS switches lvt
+
+The sense core's own bench, rewritten to read as the macro reads (the bitline discharged by a read port and then
+standing still when the latches sample), decided code 4 wrong in 3 of 16 samples at sf_cold and 2 of 16 at
+ss_cold (`signoff run signoff/sense_core.toml`, extracted, on the design above). In one of them (sf_cold, sample
+1) the bitline stood at 0.731 V, 40 mV under vref, but vp was still 0.781 V 3 ns after the read had ended: at
+0.75 V and 1.4 V, -40 C, the standard NMOS switch has under 0.1 V of overdrive with its body effect, and the
+0.42 um lvt PMOS (slow PMOS at sf) little more, so the sampled node follows its line with a time constant of
+some nanoseconds. With nfet_01v8_lvt switches (0.84/0.15) the same sample decided all six reads right. They move
+little charge at the high codes, where their gate drive is least. The layout draws them as nfetlvt in the same
+rows; DRC and LVS pass (`signoff run signoff/sense_core.toml --only drc,lvs,pex`).
+
 ## Still open
 
 In the margin bench at ff_hot (1.8 V, 85 C), at code 31 of the calibration's f0 search, the end of a read lifts vn
