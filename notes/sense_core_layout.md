@@ -170,14 +170,18 @@ through 1 k with 0.5 ns edges: the code lines, the string enable, the precharge,
 and sae.
 
 - The line: rbl_precharge precharges it and releases it at the slot's start; a bitcell10t holding 1 discharges
-  it through its read port, whose read wordline and read foot a wl_driver drives (row a, with the gates of 15
-  more cells and the row's 16 fF wires); the column's 15 other cells sit idle on it, holding 0, with its 13 fF
-  wire. The latch's q drives a buf_2.
-- vref: the drawn string and tree, the 30 fF wire, and 17 drawn latches: the one under test and 16 others on
-  the same sae, each on a bitline of its own (precharge, a cell on row b, 18.1 fF for its wire and idle cells),
+  it through its read port, whose read wordline a buf_4 and read foot an inv_4 drive from the row's read
+  enable (row a, with the gates of 15 more cells and the row's 16 fF wires). The macro's wl_driver closes a read
+  slowly since design review H9 (its wordline falls in 4 to 6 ns at tt), which bends the short reads that place
+  the levels here. The column's 15 other cells sit idle on the line, holding 0, with its 17 fF wire (16 cells,
+  10 um to the periphery and 18 um across the first tier of latches). The latch's q drives a buf_2.
+- vref: the drawn string and tree, the 18 fF wire outside the cells, and 17 drawn latches: the one under test
+  and 16 others on the same timer's lines, each on a bitline of its own (precharge, a cell on row b, 22.1 fF
+  for its wire and idle cells),
   the odd ones reading 1 (their line about 200 mV under vref) and the even ones 0, so that at every read eight
   latches decide 1 and eight 0 and their kick on vref is the macro's.
-- sae: rw_timer's output stage (PMOS W 6, NMOS W 2) behind an inv_2, and its 16 fF line.
+- sae: rw_timer's output stage (PMOS W 6, NMOS W 2) behind an inv_2, into sense_timer (schematic), whose son,
+  sonb, tl and tlc run to the 17 latches (5 fF each outside the cells).
 - The reads end 3 ns before sae, so the line stands still when the latches sample it; a line still falling at
   the read's slope would be decided some 100 mV lower (notes/sense_core_bench_falling_line.md). The level is
   set by the read's width, found for each sample (mismatch is kept across alterparam and reset): a discharge
