@@ -332,6 +332,21 @@ extracted (capacitance only) and the rest from schematics.
        -13.6 to -4.4 mV, margin 171.2 to 236.2 mV. The latch_offset row over 80 samples: the whole CI run.
        Still open: at the f0 search's high codes at ff_hot, the end of a read lifts vn to 2.07 V and vref to
        1.99 V (``latch_node_range``).
+   * - H4
+     - The sense core's own row could not fail on the kick: its bench drove rbl through 20 kohm from a stepped
+       level and loaded vref with a passive 352 fF, so the first layout passed 80 of 80 runs while the margin
+       bench gave it -9.1 mV.
+     - High
+     - ``benches/sense_core.sp`` reads as the macro reads: the bitline is precharged, floats and is discharged
+       by a bitcell10t's read port to 40 mV above or below vref, and stands still when the latches sample it;
+       vref carries the 16 other drawn latches on the shared timer's lines, each on a bitline of its own, eight
+       reading 1 and eight 0 at every read. A read that misses 40 mV by more than 5 mV voids the run
+       (``notes/sense_core_layout.md``, ``notes/sense_core_bench_falling_line.md``).
+     - It found a fault of this design: code 4 decided wrong in 3 of 16 samples at sf_cold and 2 of 16 at
+       ss_cold, the sampled node 50 mV off its line at 0.75 V; fixed with lvt NMOS switches
+       (``notes/sense_latch_shared_timing.md``). After the fix ``signoff sim signoff/sense_core.toml sense_core
+       --corner sf_cold,ss_cold --samples 16``: no wrong decision, slowest decision 4.6 ns (sf_cold) and 5.8 ns
+       (ss_cold). The whole row in the CI run.
    * - H8
      - The margin bench's read-disturb check looked only at the array's read row, while calibration reads the
        replica's cell 0 ten times a reset under the replica row's own wordline and read foot.
