@@ -345,7 +345,7 @@ extracted (capacitance only) and the rest from schematics.
      - It found a fault of this design: code 4 decided wrong in 3 of 16 samples at sf_cold and 2 of 16 at
        ss_cold, the sampled node 50 mV off its line at 0.75 V; fixed with lvt NMOS switches
        (``notes/sense_latch_shared_timing.md``). After the fix ``signoff sim signoff/sense_core.toml sense_core
-       --corner sf_cold,ss_cold --samples 16``: no wrong decision, slowest decision 4.6 ns (sf_cold) and 5.8 ns
+       --corner sf_cold,ss_cold --samples 16``: no wrong decision, slowest decision 4.6 ns (sf_cold) and 6.3 ns
        (ss_cold). The whole row in the CI run.
    * - H8
      - The margin bench's read-disturb check looked only at the array's read row, while calibration reads the
