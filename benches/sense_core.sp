@@ -273,7 +273,7 @@ save v(vdd) v(sae) v(q) v(rbl) v(vref) v(t4) v(t16) v(t28) v(q1) v(q2) v(q3) v(q
 * The vectors kept from run to run live in the constants' plot, which every run's plot sees.
 * vr: the taps at codes 4, 16, 28; lev: the read cell's line at each read; wa, wb: the widths of the two rows'
 * reads; wk, lk: the discharge run's widths and the levels they left; slope: the level's change with the width
-* at each read.
+* at each read; wa0, dl0: the first pass's widths and how far each read's level stood from its target.
 setplot const
 let vr = vector(3)
 let lev = vector(6)
@@ -283,6 +283,8 @@ let wk = vector(6)
 let lk = vector(6)
 let slope = vector(6)
 let dw = vector(6)
+let wa0 = vector(6)
+let dl0 = vector(6)
 let slot = vector(6)
 let i = 0
 let k = 0
@@ -337,7 +339,9 @@ while i lt 6
 end
 * Each width from the level by the piecewise line through the six, the segment that holds the level or the end
 * one nearest it (a segment whose levels differ by under 2 mV, a read too short to move the line, is passed by).
-* The other columns' 1s the same way, for vref less 200 mV.
+* The slope kept for the correction below is the steeper of that segment's and the next one's: where the
+* shortest reads begin to move the line, the level bends down with the width. The other columns' 1s the same
+* way, for vref less 200 mV.
 let i = 0
 while i lt 9
   if i lt 6
@@ -367,6 +371,12 @@ while i lt 9
   if i lt 6
     let wa[i] = w
     let slope[i] = ds
+    if k lt 5
+      let dn = (lk[k + 1] - lk[k]) / (wk[k + 1] - wk[k])
+      if dn lt ds
+        let slope[i] = dn
+      end
+    end
   else
     let wb[2 * (i - 6)] = w
     let wb[2 * (i - 6) + 1] = w
@@ -378,9 +388,9 @@ end
 * discharge run's slots do (the latch loads its line a little more for some 100 ns after it decided, at the cold
 * corners for longer, so that a read's level also moves with the reads before it), and vref at the sense instant
 * may differ from its tap. So the first pass is the reads themselves, up to the last sense instant; each width
-* is then set right by the slope of its segment, from rbl - vref at that pass's sense instant, and the second
-* pass is measured, unless a read still stands more than 3 mV off, when a third pass is set right the same way
-* and measured.
+* is then set right by the slope above, from rbl - vref at that pass's sense instant, and the second pass is
+* measured, unless a read still stands more than 3 mV off, when a third pass is set right by the secant through
+* the first two passes and measured.
 alterparam s1 = 10n
 alterparam s2 = 110n
 alterparam s3 = 310n
@@ -438,6 +448,14 @@ while more
     meas tran rv find v(rbl) at=$&ts
     meas tran vv find v(vref) at=$&ts
     let dl = lev[i] - vr[floor(i / 2)] - rv + vv
+    if pass eq 0
+      let wa0[i] = wa[i]
+      let dl0[i] = dl
+    else
+      if abs(wa[i] - wa0[i]) gt 2p
+        let slope[i] = (dl0[i] - dl) / (wa[i] - wa0[i])
+      end
+    end
     let dw[i] = dl / slope[i]
     if abs(dl) gt worst
       let worst = abs(dl)
