@@ -27,7 +27,8 @@
 * and falls at tsoff = 45 ns. The reads end before sae, so that each bitline stands still when the latches
 * sample it: the latch samples when its switches open, some 0.3 to 0.7 ns after sae crosses half the supply,
 * and a line still falling at the read's 0.37 V/ns (tt) would be some 100 mV lower by then, a shift that
-* calibration takes out in the macro and that is no part of this row (notes/sense_core_bench_falling_line.md).
+* calibration takes out in the macro and that is no part of this row (note "sense_core bench: a read still
+* falling at sae is decided 100 mV lower").
 * ta1 .. ta6 and tb1 .. tb6 are found by the control block for each sample; its discharge run moves the slots
 * closer and holds sae low (saeon 0) and the other row off (bon 0), with the same sources.
 .param e=0.5n

@@ -9,8 +9,9 @@ instant and the latch decided 0 each time (3 wrong decisions of 6).
 Cause: the latch does not take the line at the sense instant but when its sampling switches open, and with 17
 latches on sae its son and sonb move some 0.4 ns after sae crosses half the supply (tt). The read discharges the
 line at 0.37 V/ns (tt), so the latch saw it some 150 mV lower: 100 mV below vref for a read meant 40 mV above.
-In the macro calibration takes this out, since the replica is read the same way (notes/model_sampling_delay.md);
-this row is about the latch and the kick on vref, not about that shift.
+In the macro calibration takes this out, since the replica is read the same way (note "model: the latch takes
+the bitline after the sense instant, above VDD at the start"); this row is about the latch and the kick on
+vref, not about that shift.
 
 Fix: the bench ends each read 3 ns before sae (the read enables fall at 17 ns, sae rises at 20 ns of the slot),
 so the line stands still when the latches sample it, and places the level by the read's width.

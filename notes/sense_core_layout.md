@@ -183,7 +183,8 @@ and sae.
 - sae: rw_timer's output stage (PMOS W 6, NMOS W 2) behind an inv_2, into sense_timer (schematic), whose son,
   sonb, tl and tlc run to the 17 latches (5 fF each outside the cells).
 - The reads end 3 ns before sae, so the line stands still when the latches sample it; a line still falling at
-  the read's slope would be decided some 100 mV lower (notes/sense_core_bench_falling_line.md). The level is
+  the read's slope would be decided some 100 mV lower (note "sense_core bench: a read still falling at sae is
+  decided 100 mV lower"). The level is
   set by the read's width, found for each sample (mismatch is kept across alterparam and reset): a discharge
   run reads six fixed widths (0.6 to 5.4 ns) and each level's width comes from the piecewise line through the
   levels they left; the six reads then run once, each width is set right by rbl - vref at that pass's sense
