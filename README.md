@@ -4,7 +4,8 @@ yarrow-retain is a 256-bit SRAM macro, 16 words of 16 bits, on SKY130 (sky130A).
 log and configuration store of a power-management chip, and must write and read without error from 1.4 to
 1.8 V and from -40 to 85 C on one 10 MHz clock. Each bit is a 10-transistor cell with a decoupled read port
 whose leakage onto the read bitline does not depend on the stored data. A read is sensed single-ended by a
-StrongARM latch per column against a shared reference from a 5-bit resistor-string DAC. The macro sets that
+StrongARM latch per column against a shared reference from a 5-bit resistor-string DAC; one sense timer opens
+every latch's sampling switches on the same edges. The macro sets that
 reference itself after every reset: its logic writes a replica column with 1 and then 0, finds by successive
 approximation the DAC code at which each read-back flips, and sets the code midway between them.
 
@@ -21,6 +22,7 @@ approximation the DAC code at which each read-back flips, and sets the code midw
   +-----------------v------v------v----------v---------v--------+------+
   | yarrow_core (transistors)                                           |
   |  rw_timer --> pchb, wlen_r, wlen_w, sae, wen                        |
+  |  sense_timer (sae) --> son, sonb, tl, tlc to all 17 latches         |
   |  row_decoder --> rwl/rwlb/wwl x16, replica row, dummy row           |
   |  16 x column: 16 bitcell10t, rbl_precharge, write_driver, sense_latch|
   |  replica_column: 16 bitcell10t (15 crossed), write_driver_x16, latch|
