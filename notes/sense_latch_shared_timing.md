@@ -73,6 +73,15 @@ through the pair's gate capacitance, and the closing switches pass that to vref.
 inside the range (vp at most 1.905 V and vref 1.563 V after calibration, ff_hot); tt peaks at 1.82 V (vn) and
 1.87 V (vref), the 1.4 V corners at 1.44 V. Listed in signoff/pending (latch_node_range).
 
+Seen in the sense core's bench, extracted, no mismatch, before its rows were driven from standard cells and the
+NMOS switches became lvt (`signoff sim signoff/sense_core.toml sense_core` at each corner), all inside the
+models' range but past a rail: q overshoots to 1.544 V on the 1.4 V supply at ss_cold and to -55 mV as it
+switches; a bitline rises 54 mV over vdd as a read starts; vref reaches 1.803 V at ff_hot (1.884 V at tt with
+schematic latches). After a decision the latch leaves its bitline 5 to 20 mV higher for about 100 ns (5 to 9 mV
+at tt, 20 mV at sf_cold, 1 to 3 mV after an idle clock), so at -40 C a read's level moves with the reads before
+it; the margin bench reads its words and offset points in the macro's own order, but no bench separates this
+from the read's own spread.
+
 ## The rest of the macro on this design (schematic)
 
 `signoff sim signoff/yarrow.toml macro --corner tt`: 512 bits, ready after 25 clocks, read access 3.195 ns, code
