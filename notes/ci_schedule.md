@@ -67,3 +67,25 @@ The whole CI run on a clean clone of commit 45e1325 (2026-12-25 from 08:50 UTC, 
 logic, flow and model benches added): 5,681 s, SIGNOFF PASS for both configurations. Macro 2,236 to 2,458 s
 at the corners and 2,412 and 2,564 s at 1.2 V (these started at 2,930 s), margin 141 to 204 s a sample, model
 440 to 584 s a corner, active 807 s, standby 404 s, flow 244 s, logic 2 s, decoder 145 to 193 s.
+
+## Fourteen runs on eight cores: time-outs in the tail (2026-12-26)
+
+Seen: the whole CI run on a clean clone of commit 3688688 (2026-12-26 from 09:34 UTC, 8 jobs, nothing else
+running) took 8,232 s and failed. The macro ran 3,120 to 3,234 s at the five corners, margin 235 to 296 s a
+sample, so the machine ran these about 1.4 times slower than the run of 45e1325. At 4,421 s signoff opened the
+1.2 V points, standby, active and four model runs together, all eight jobs; the old trigger (a 1.2 V folder)
+started the sense core's sign-off on four more jobs and the decoder bench on two, so fourteen single-thread
+runs shared eight cores for about twenty minutes. Four of the model bench's latch decks passed their 420 s,
+standby its 12 minutes, and the decoder bench at ff_hot and sf_cold its 5 minutes: model_code and
+standby_current had no value (SIGNOFF FAIL, and the planted standby fault could then catch nothing), and the
+decoder bench failed. Every run that finished gave its figure; the sense core signed off PASS at 7,850 s.
+
+Cause: the trigger assumed that the 1.2 V points start alone; since the model, logic and flow benches came in,
+signoff starts them with the 1.2 V points, standby and active, and they fill the jobs for about eighteen
+minutes.
+
+Fix: .ci/run starts the late configurations when a 1.2 V folder is open and at most a quarter of the jobs still
+hold a run of the macro's configuration (it counts the run folders in which a live process works), and gives
+the sense core's sign-off the jobs left free less one for the decoder bench. No run waits for a core any more;
+the CPU-minutes stay what they were, and the tail now holds the sense core's sign-off after the model bench
+instead of beside it.
