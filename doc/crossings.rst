@@ -5,7 +5,9 @@ Corners that no row of the specification names, run once outside CI (``make cros
 ``sweeps/crossings.toml``), and the margin with the code found at one end of the supply and temperature
 ranges and read at the other (``make cross-margin``, second review S1). Every figure here is from the
 schematic netlists, without mismatch (nominal devices), and names the run that made it. Failures are
-recorded as they came.
+recorded as they came. Every run here was made on the design before the shared sense timing and the redrawn
+sense latch, and none has been repeated on the design as it stands, whose benches simulate the four drawn
+cells of the sense core extracted.
 
 The crossings
 -------------
@@ -41,15 +43,17 @@ Found: at fs_hot_1v4 the swing is 354 mV, under the 400 mV that the margin budge
 falls hot while the timer's gate delays do not). The margin there is still 141 mV. Listed in
 signoff/pending (``corner_crossings``).
 
-The second run below repeats these benches on the design as it stands and adds the macro and standby benches.
+The second run below repeated these benches on the design of 2026-12-25 08:33 UTC and added the macro and standby
+benches.
 
-The crossings on the current design (2026-12-25)
------------------------------------------------
+The crossings before the shared sense timing (2026-12-25 08:33 UTC)
+-------------------------------------------------------------------
 
 The two commands of ``make crossings``, run side by side: ``signoff sim -j 2 sweeps/crossings.toml margin snm
 decoder --corner ff_hot_1v4,fs_hot_1v4,ss_cold_res_low,ff_cold_res_high --samples 0`` and the same for
 standby (``-j 1``) and for macro (``-j 4``), schematic netlists, nominal devices, with the sleep state and
-the sense instant of today's design.
+the sense instant of that day, on the design before the shared sense timing and the redrawn latch: each
+latch made its own switch timing, and the benches simulated the sense core's schematics.
 
 =====================  ===========  ======  ======  =====  ===========  ==========  ======  ==========  ============
 crossing               margin (mV)  V_lo    V_hi    f1     latch        stored 1    SNM     decoder     acc to rwl
@@ -98,7 +102,8 @@ Margin with the code found elsewhere (S1)
 
 Run: ``make cross-margin``: the margin bench at tt and at fs_cold's process, at 1.4 and 1.8 V and at -40 and
 85 C (``signoff sim -j 4 signoff/yarrow.toml margin --corner tt,fs_cold --samples 0 --at vdd=1.4,1.8 --at
-temp=-40,85``, 7 min 30 s), then ``python3 -m yarrow.cross_margin`` on each pair of opposite ends. The
+temp=-40,85``, 7 min 30 s; 2026-12-24, committed with 175f391, on the design before the shared sense timing
+and the redrawn latch), then ``python3 -m yarrow.cross_margin`` on each pair of opposite ends. The
 code found at one end is read at the other with the tap measured there, shifted by the code difference in
 ideal steps of VDD/64; the latch offset is that of the reading end.
 
@@ -115,5 +120,6 @@ fs         1.8 V, -40 C        1.4 V, 85 C         21          23         97.4  
 fs         1.4 V, 85 C         1.8 V, -40 C        23          21         259.4           259.4
 =========  ==================  ==================  ==========  =========  ==============  ============
 
-The worst, 97.4 mV (fs, found cold at 1.8 V and read hot at 1.4 V), meets the specification's 40 mV. These
-are nominal devices; a mismatch sample's offset would come off each figure as it does in read_margin.
+On that design the worst, 97.4 mV (fs, found cold at 1.8 V and read hot at 1.4 V), met the specification's
+40 mV. These are nominal devices; a mismatch sample's offset would come off each figure as it does in
+read_margin.

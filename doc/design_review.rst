@@ -282,7 +282,7 @@ Review of the drawn core and the model
 --------------------------------------
 
 By reading the netlists, benches, layout script and notes, with the drawn cells built and the waveforms of the
-margin bench. Rows H1 to H4, H8 and H9; H5 to H7 are pending (``corner_crossings``, ``fault_circuit_model``,
+margin bench. Rows H1 to H4, H8, H9 and D1 (the documents); H5 to H7 are pending (``corner_crossings``, ``fault_circuit_model``,
 ``ci_time`` and ``macro_memory``). Figures marked extracted come from benches that simulate the four drawn cells
 extracted (capacitance only) and the rest from schematics.
 
@@ -376,6 +376,12 @@ extracted (capacitance only) and the rest from schematics.
        3.124 ns, write release 7.10 ns and precharge 41.86 ns after their wordlines. Still past a rail, none a
        stored node: the read node x as a read
        starts (2.40 V at tt, as before) and the read feet (0.1 V over, up to 0.17 V under).
+   * - D1
+     - README, datasheet and crossings quoted runs from before the shared sense timing and redrawn latch, and
+       called the drawn core absent from the benches.
+     - Medium
+     - Figures from the CI run of 9080276; older runs marked as such.
+     - ``notes/documents_after_shared_timing.md``
 
 Review of the shared sense timing
 ---------------------------------

@@ -32,46 +32,40 @@ approximation the DAC code at which each read-back flips, and sets the code midw
 
 ## Results
 
-The last whole CI run, on a clean clone of commit 45e1325 (2026-12-25 from 08:50 UTC, 5,681 s), ended
-SIGNOFF PASS for both configurations, with every figure below repeated to the last digit and the model,
-logic and flow rows met. Figures from the schematic netlists, with the logic co-simulated, from the whole CI run on a clean clone of
-2026-12-25 (`.ci/run`, 8 jobs, started 02:25 UTC, green); the run before it, from 00:20 UTC, gave the same
-figures for every row it measured.
+Every bench simulates the four drawn cells of the sense core (string, tree, precharge, latch) extracted from
+their layouts, capacitance only; the rest of the core is simulated from its schematics, and the logic is
+co-simulated as RTL. Every figure below is from the whole CI run on a clean clone of commit 9080276
+(`.ci/run`, 2026-12-26 from 11:52 UTC, 8 jobs, 7,098 s), which ended SIGNOFF PASS for both configurations.
 `signoff/pending` gives the reason for every row and part that is not met or not built yet, and
-`doc/design_review.rst` the design review's findings with the runs that show them. Crossings of corners that
-no row names, and the margin with the code found at the other end of supply and temperature, are in
-`doc/crossings.rst`.
+`doc/design_review.rst` the design review's findings with the runs that show them. The crossings of corners
+that no row names, and the margin with the code found at the other end of supply and temperature, in
+`doc/crossings.rst`, were run on the design before the shared sense timing and the redrawn latch.
 
-| row | limit | figure | corner | status | run |
-|---|---|---|---|---|---|
-| pattern_typical | 512 bits | 512 bits | tt | met | CI run |
-| pattern | 512 bits | 512 bits | all five | met | CI run |
-| ready | at most 40 clocks | 25 clocks | all five | met | CI run |
-| read_access | at most 40 ns | 6.107 ns (sf_cold 5.325, fs_cold 4.867) | ss_cold (ss_cold, sf_cold, fs_cold) | met | CI run |
-| read_margin | at least 40 mV | 126.1 mV, worst of 80 samples (tt 217.8, ss_cold 205.5, ff_hot 194.6, sf_cold 275.0) | fs_cold | met; no read flipped a cell (lowest stored 1 during a read 982 mV) | CI run |
-| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | CI run |
-| standby_current | at most 3 uA | 1.337 uA (clock running; 1.154 uA stopped high, 1.195 uA stopped low) | ff_hot | met | CI run |
-| supply_current | at most 100 uA | 61.16 uA | tt | met | CI run (the bench now starts from initial conditions; in the run before, its operating point made it time out) |
-| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | CI run |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | 3 sigma of 21.0 (sf_cold) to 80.1 mV (ff_hot) over 16 samples a corner | all five | missed | CI run |
-| sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` | CI run |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 18,529 checks, 0 unknown outputs | none (Icarus) | met | `signoff sim signoff/yarrow.toml logic` |
-| flow_violations, setup and hold slack | 0; at least 0 ns | 0 violations; setup 0.420 and hold 0.160 ns slow, setup 3.750 and hold 0.124 ns fast | the flow's slow and fast Liberty corners | met | `signoff sim signoff/yarrow.toml flow` |
-| model_code | within 1 LSB | 0 LSB at every corner (model codes 20, 20, 19, 19, 21 at tt, ss_cold, ff_hot, sf_cold, fs_cold) | all five | met | `signoff sim signoff/yarrow.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`, 2026-12-25 08:44 UTC, model from schematic block runs |
-| model_ber (stretch) | at most 1e-12 | 2.1e-80 at worst (fs_cold), an estimate: latch noise from .noise | all five | met | the same run |
+| row | limit | figure | corner | status |
+|---|---|---|---|---|
+| pattern_typical | 512 bits | 512 bits | tt | met |
+| pattern | 512 bits | 512 bits | all five | met |
+| ready | at most 40 clocks | 25 clocks | all five | met |
+| read_access | at most 40 ns | 7.432 ns (sf_cold 6.563, fs_cold 5.795; tt 3.606) | ss_cold | met |
+| read_margin | at least 40 mV | 137.8 mV, worst of 80 samples (least at tt 210.1, ss_cold 193.8, ff_hot 211.8, sf_cold 196.6) | fs_cold | met; no read flipped a cell (a stored 1 stayed between 985 and 1882 mV in the read row, 971 and 1879 mV in the replica's read cell) |
+| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met |
+| standby_current | at most 3 uA | 1.318 uA (clock running; 1.153 uA stopped high, 1.188 uA stopped low) | ff_hot | met |
+| supply_current | at most 100 uA | 59.07 uA | tt | met |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met |
+| latch_offset (stretch) | at most 20 mV, 3 sigma about the mean | mean less 3 sigma -19.7 mV (sf_cold) to mean plus 3 sigma 11.8 mV (ff_hot), 16 samples a corner | all five | met |
+| sense_core (drawn core, extracted) | 0 wrong decisions | 0 of 480, 16 samples a corner | all five | met; SIGNOFF PASS for `signoff/sense_core.toml` |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 18,529 checks, 0 unknown outputs | none (Icarus) | met |
+| flow_violations, setup and hold slack | 0; at least 0 ns | 0 violations; setup 0.420 and hold 0.160 ns slow, setup 3.750 and hold 0.124 ns fast | the flow's slow and fast Liberty corners | met |
+| model_code | within 1 LSB | 0, 1, 0, 0 and 1 LSB at tt, ss_cold, ff_hot, sf_cold and fs_cold (model codes 23, 22, 23, 22, 23 against the transistors' 23, 23, 23, 22, 24) | all five | met |
+| model_ber (stretch) | at most 1e-12 | 1.9e-131 at worst (fs_cold), an estimate: latch noise from .noise | all five | met |
 
-Calibration measures the read swing: in the CI run's five macro runs the replica's 1 flips at codes 7 to 10
-(cal_f1) and the code lands at 19 to 21 (`notes/sense_instant_tracking.md`). The decoder bench raised exactly
-the addressed row at all five corners (wrong_rows 0). The CI run took 5,552 s (92.5 minutes): each macro run 45 to 47
-minutes at the corners and 34 to 36 at 1.2 V against the 35-minute budget, margin at most 3.3 minutes a
-sample, active 8.7 and standby 3.8 minutes. A macro run holds 3.8 GB and at most five fit at once, so the
-whole run stays over its 75-minute budget (`ci_time`, `macro_memory`, `notes/ci_schedule.md`).
-
-The drawn sense core signs off alone, but the benches still simulate its schematic. A whole CI run with the
-extracted core in every bench (clean clone of commit 81a8f4f, 05:57 UTC) met pattern, ready, read access
-(13.9 ns), read margin (84.4 mV in 79 of 80 samples) and standby, but missed supply_current with 112.9 uA,
-since the drawn latch's 282 fF of wiring switches at every read (`notes/sense_core_extracted_in_margin.md`,
-`sense_core_in_benches`).
+Calibration measures the read swing: in the run's five macro runs the replica's 1 flips at codes 13 to 16
+(cal_f1), its 0 at 32 (cal_f0), and the code lands at 22 to 24 (the datasheet's code table). The decoder bench
+raised exactly the addressed row at all five corners (wrong_rows 0). The run took 7,098 s (118 minutes): each
+macro run 45 to 48 minutes at the corners and 37 and 40 at 1.2 V against the 35-minute budget, margin at most
+4.5 minutes a sample, model 5.8 to 7.1 minutes a corner, active 9.6, standby 10.7, and the sense core's
+sign-off 36 minutes once the macro's runs had left their cores. A macro run holds 3.8 GB and at most five fit
+at once, so the whole run stays over its 75-minute budget (`ci_time`, `macro_memory`, `notes/ci_schedule.md`).
 
 The datasheet, `doc/datasheet.md`, gives the pins, timing and modes, the results with their sources and runs,
 and the curves.
@@ -85,8 +79,8 @@ matplotlib and pytest. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
 pending list `signoff/pending`.
 
-Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (about 35 minutes
-with three runs at once, 3.8 GB each):
+Run the macro bench at the typical corner and at the two 1.2 V points of its stretch row (in the CI run
+above a macro run took 37 to 48 minutes beside other runs; 3.8 GB each):
 
     make sim
 

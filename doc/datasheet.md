@@ -75,8 +75,8 @@ dout       ===================X  word A  ===========
 
 The core's own timer, started by acc, orders the access: precharge off, wordline on, sense at a delay
 tracked by a dummy row, wordlines off, and only then the precharge and the write drivers' release. Read
-access, from the wordline's rise to the latch output, is at most 13.9 ns at the slow cold corners
-(results below), inside the 50 ns of a clock's high phase.
+access, from the wordline's rise to the latch output, is at most 7.432 ns, at ss_cold (results below), inside
+the 50 ns of a clock's high phase.
 
 ### Reset and calibration
 
@@ -125,56 +125,48 @@ simulated. The logic's own leakage is not in the currents below. The clock has b
 
 ## Results
 
-Unless a row says otherwise, every figure is from the whole CI run on a clean clone of commit 9ec0afb,
-2026-12-25 02:25 UTC (`.ci/run`, 8 jobs, 5,552 s, green: SIGNOFF OPEN with only the model, logic and flow
-rows open then). That run simulated every block from its schematic, with estimated wire loads, and the logic
-co-simulated as RTL. The circuits and benches of the transistor rows are the same in the current design; the
-logic has since gained one fix (a sleep request at the end of calibration, design review L1) that no
-transistor bench reaches. The limits are the specification's.
+Every figure is from the whole CI run on a clean clone of commit 9080276 (`.ci/run`, 2026-12-26 from 11:52 UTC,
+8 jobs, 7,098 s, SIGNOFF PASS for both configurations). Every bench simulates the four drawn cells of the sense core (string, tree,
+precharge, latch) extracted from their layouts, capacitance only; the rest of the core is simulated from its
+schematics, with estimated wire loads outside the drawn cells, and the logic is co-simulated as RTL. The
+limits are the specification's.
 
 | row | limit | figure | corner | status | source |
 |---|---|---|---|---|---|
-| pattern_typical | 512 bits | 512 bits | tt | met | schematic |
-| pattern | 512 bits | 512 bits at each | all five | met | schematic |
-| ready | at most 40 clocks | 25 clocks at each | all five | met | schematic |
-| read_access | at most 40 ns | 6.107 ns (sf_cold 5.325, fs_cold 4.867) | ss_cold | met | schematic |
-| read_margin | at least 40 mV | 126.1 mV, worst of 80 samples (least at tt 217.8, ss_cold 205.5, ff_hot 194.6, sf_cold 275.0) | fs_cold | met | schematic |
-| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | schematic |
-| standby_current | at most 3 uA | 1.337 uA from the core's supply, ladder off, clock running (1.195 stopped low, 1.154 stopped high) | ff_hot | met | schematic |
-| supply_current | at most 100 uA | 61.16 uA from the core's supply, ladder on, a write and a read in turn at every edge | tt | met | schematic |
-| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | schematic |
-| latch_offset (stretch) | at most 20 mV, 3 sigma | 3 sigma of 21.0 (sf_cold) to 80.1 mV (ff_hot), 16 samples a corner | all five | missed | schematic |
-| sense_core (drawn core alone) | 0 wrong decisions | 0, 16 samples at each corner; DRC clean, LVS matched, SIGNOFF PASS for its own configuration | all five | met | extracted layout |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 18,529 checks, 0 unknown outputs | none (logic) | met | Icarus, behavioural core (`signoff sim signoff/yarrow.toml logic`, commit 4f78378) |
-| flow_violations | 0 | 0 | slow and fast Liberty | met | routed logic (`signoff sim signoff/yarrow.toml flow`, commit 3197640) |
-| setup and hold slack | at least 0 ns | setup 0.420 and hold 0.160 ns at the slow corner (ss, 1.40 V, -40 C); setup 3.750 and hold 0.124 ns at the fast one (ff, 1.95 V, -40 C), 5 % derate | slow and fast Liberty | met | routed logic, the same run |
-| model_code | within 1 LSB | 0 LSB at every corner: the model's code equals the transistors' (20, 20, 19, 19, 21 at tt, ss_cold, ff_hot, sf_cold, fs_cold) | all five | met | model fed by schematic block runs, against the transistor calibration (`signoff sim signoff/yarrow.toml model`, 2026-12-25 08:44 UTC) |
-| model_ber (stretch) | at most 1e-12 | 2.1e-80 a bit at worst (fs_cold); an estimate, the latch noise from .noise | all five | met | model, the same run |
+| pattern_typical | 512 bits | 512 bits | tt | met | schematic, sense core extracted |
+| pattern | 512 bits | 512 bits at each | all five | met | schematic, sense core extracted |
+| ready | at most 40 clocks | 25 clocks at each | all five | met | schematic, sense core extracted |
+| read_access | at most 40 ns | 7.432 ns (sf_cold 6.563, fs_cold 5.795; tt 3.606) | ss_cold | met | schematic, sense core extracted |
+| read_margin | at least 40 mV | 137.8 mV, worst of 80 samples (least at tt 210.1, ss_cold 193.8, ff_hot 211.8, sf_cold 196.6) | fs_cold | met | schematic, sense core extracted |
+| hold_snm | at least 200 mV | 411.0 mV, worst of 250 samples | sf_cold, 1.4 V, 85 C | met | schematic (bit cell alone) |
+| standby_current | at most 3 uA | 1.318 uA from the core's supply, ladder off, clock running (1.188 stopped low, 1.153 stopped high) | ff_hot | met | schematic, sense core extracted |
+| supply_current | at most 100 uA | 59.07 uA from the core's supply, ladder on, a write and a read in turn at every edge | tt | met | schematic, sense core extracted |
+| pattern_1v2 (stretch) | 512 bits | 512 bits | tt, 1.2 V, 0 and 70 C | met | schematic, sense core extracted |
+| latch_offset (stretch) | at most 20 mV, 3 sigma about the mean | column 0's latch in the margin bench: mean -3.8 to -5.5 mV, 3 sigma 14.2 to 15.5 mV; mean less 3 sigma -19.7 mV (sf_cold), mean plus 3 sigma 11.8 mV (ff_hot); 16 samples a corner | all five | met | schematic, sense core extracted |
+| sense_core (drawn core) | 0 wrong decisions | 0 of 480 (six reads 40 mV either side of vref at codes 4, 16 and 28, 16 samples a corner); slowest decision 6.34 ns after sae (ss_cold); DRC clean, LVS matched, SIGNOFF PASS for its own configuration | all five | met | extracted layout, 17 latches on the shared timer |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 18,529 checks, 0 unknown outputs | none (logic) | met | Icarus, behavioural core |
+| flow_violations | 0 | 0 | slow and fast Liberty | met | routed logic |
+| setup and hold slack | at least 0 ns | setup 0.420 and hold 0.160 ns at the slow corner (ss, 1.40 V, -40 C); setup 3.750 and hold 0.124 ns at the fast one (ff, 1.95 V, -40 C), 5 % derate | slow and fast Liberty | met | routed logic |
+| model_code | within 1 LSB | 0, 1, 0, 0 and 1 LSB at tt, ss_cold, ff_hot, sf_cold and fs_cold: model codes 23, 22, 23, 22, 23 against the transistors' 23, 23, 23, 22, 24 | all five | met | model fed by block runs of the same netlists, against the transistor calibration with the logic in d_cosim |
+| model_ber (stretch) | at most 1e-12 | 1.9e-131 a bit at worst (fs_cold); an estimate, the latch noise from .noise | all five | met | model |
 
 In the same run the decoder bench raised exactly the addressed row at all five corners (wrong_rows 0), and
 calibration set these codes:
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_cold | tt, 1.2 V, 0 C | tt, 1.2 V, 70 C |
 |---|---|---|---|---|---|---|---|
-| f1 (the replica's 1 flips) | 9 | 8 | 8 | 7 | 10 | 9 | 12 |
+| f1 (the replica's 1 flips) | 15 | 14 | 14 | 13 | 16 | 14 | 17 |
 | f0 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
-| cal_code | 20 | 20 | 20 | 19 | 21 | 20 | 22 |
+| cal_code | 23 | 23 | 23 | 22 | 24 | 23 | 24 |
 
-No read flipped a cell: in the margin bench the lowest that a read left a stored 1 on the read row was 982 mV.
+cal_code is given for test and monitoring: it follows the read swing at each corner, and is not a figure that a
+part must match.
+
+No read flipped a cell: in the margin bench a stored 1 stayed between 985 and 1882 mV in the read row, and
+between 971 and 1879 mV in the replica's read cell, which calibration reads ten times a reset.
 
 The standby and supply currents are those of the core's own supply; the logic's standard cells are not in
 them, because the logic is co-simulated as RTL.
-
-### The drawn sense core in the benches
-
-The drawn sense core signs off alone, but the benches simulate its schematic. One whole CI run (clean clone
-of commit 81a8f4f, 2026-12-25 05:57 UTC, 5,823 s) simulated the four drawn cells extracted (capacitance only)
-in every bench: pattern 512 bits and ready 25 clocks at every corner, read access 13.857 ns at ss_cold,
-the worst read margin 84.4 mV (fs_cold), standby 1.284 uA, but a supply current of 112.85 uA against the
-limit of 100 uA, since the drawn latch's 282 fF of wiring switches at every read, and one margin sample
-(ss_cold, sample 14) without a figure: with 1.2 mV on its input the latch resolved 33 ns after the sense
-instant, after the measurement reads it (notes/margin_offset_slow_decision.md). That layout is therefore not
-in the product yet (notes/sense_core_extracted_in_margin.md).
 
 Not run for this datasheet: the standby bench over temperature (below) and any bench of the string's INL.
 
@@ -190,8 +182,8 @@ folder. Each figure names its netlists and its run at its foot, as read from the
 Column 0's read bitline in a read of 1 (red) and of 0 (blue), and vref (black), around the latch's sense
 instant, at each corner's worst mismatch sample. The dots are the levels that the margin is measured from:
 the margin is the distance from vref to the nearer level, less that sample's latch offset. Margin bench,
-from the whole CI run on a clean clone of commit 9ec0afb, 2026-12-25 02:25 UTC, schematics. Drawn by
-`make datasheet-plots BUILD=...` with that run's build folder.
+from the whole CI run of the results above (commit 9080276), the four drawn sense-core cells extracted and
+the schematics for the rest. Drawn by `make datasheet-plots BUILD=...` with that run's build folder.
 
 ### Read margin over the mismatch samples
 
@@ -203,7 +195,7 @@ its latch and the replica), against the specification's 40 mV. Same run and comm
 ### Standby current over temperature
 
 Not drawn yet. `make standby-temp` runs the standby bench at ff_hot and 1.8 V at -40, 0, 25 and 85 C (four
-runs of the whole core, about 3.8 GB and 4 minutes each) and draws doc/datasheet_standby_temp.png: the core's
+runs of the whole core, about 3.8 GB each; the standby run of the CI run above took 10.7 minutes) and draws doc/datasheet_standby_temp.png: the core's
 current with the ladder off, clock running, stopped low and stopped high, against the 3 uA that the
 specification sets at 85 C. It has not been run.
 
@@ -217,9 +209,8 @@ budget is 0.5 LSB of INL (yarrow-retain: architecture, section "Blocks and hiera
 ## Layout of the sense core
 
 The string (64 units of res_high_po with a dummy at each end), the 5-bit switch tree, one precharge and one
-sense latch are drawn by a Magic Tcl script and signed off alone (signoff/sense_core.toml: DRC, LVS and the
-extracted core's decisions); the benches of the macro still simulate the schematics. The plots are of the drawn
-layout (`make layout-plots`).
+sense latch are drawn by a Magic Tcl script and signed off in a configuration of their own
+(signoff/sense_core.toml: DRC, LVS and the extracted core's decisions). The plots are of the drawn layout (`make layout-plots`).
 
 ![ref_string](layout_ref_string.png)
 

@@ -89,3 +89,11 @@ hold a run of the macro's configuration (it counts the run folders in which a li
 the sense core's sign-off the jobs left free less one for the decoder bench. No run waits for a core any more;
 the CPU-minutes stay what they were, and the tail now holds the sense core's sign-off after the model bench
 instead of beside it.
+
+Result: the whole CI run on a clean clone of commit 9080276 (2026-12-26 from 11:52 UTC, 8 jobs, nothing else
+running) took 7,098 s, green, SIGNOFF PASS for both configurations. The late configurations started at 4,814 s,
+when the macro's configuration held only its two 1.2 V runs; no more than eight runs went at once. Macro 2,714
+to 2,867 s at the corners and 2,226 and 2,420 s at 1.2 V, margin 225 to 271 s a sample, model 346 to 424 s a
+corner, active 578 s, standby 641 s (its time-out is 12 minutes), flow 178 s, the sense core's sign-off 2,150 s
+(its runs 133 to 188 s each), decoder 145 to 289 s a corner. Every figure that both runs gave is the same to the
+last digit. The standby bench, at 10.7 minutes with the sense core extracted, is the nearest to its time-out.

@@ -88,3 +88,13 @@ from the read's own spread.
 21 (cal_f1 11, cal_f0 32). `... active --corner tt`: 56.55 uA (61.16 uA before). `... standby --corner ff_hot`:
 1.321 uA (1.337 uA before).
 
+
+## The latch_offset row over 80 samples, core extracted
+
+The whole CI run on a clean clone of commit 9080276 (2026-12-26, four drawn cells extracted in every bench):
+column 0's latch offset over the margin bench's 16 samples a corner has a mean of -3.8 to -5.5 mV and a sigma of
+4.7 to 5.2 mV, so mean less 3 sigma is -19.7 mV at sf_cold and mean plus 3 sigma 11.8 mV at ff_hot: the stretch
+row latch_offset (20 mV) is met, with 0.3 mV to spare at sf_cold, and its pending row is gone. Before the shared
+timing the same row gave 21.0 to 80.1 mV (schematic). The sigma is near the 5.8 mV of the latch alone with
+its inputs held (sense_latch_offset.md); the mean, -4 to -5 mV at every corner, takes most of what 3 sigma
+leaves of the 20 mV.
